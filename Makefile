@@ -1,0 +1,58 @@
+# Read path and sizing tool
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+PYTHON ?= python3
+JOBS ?= 2
+export PDK_ROOT PDK KLAYOUT_PATH
+
+CONFIG := signoff/read_path.toml
+CELLS := bitcell bitcell_tile
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layout netlist figures test unit checks signoff clean
+
+# Build every view and print the bit cell's figures
+all: layout netlist figures
+
+# Draw each cell with its generator
+layout: $(GDS)
+
+build/gds/bitcell.gds: layout/bitcell.py layout/common.py cells/bitcell.spice
+	klayout -zz -r layout/bitcell.py -rd out=$@
+
+build/gds/bitcell_tile.gds: layout/bitcell_tile.py layout/bitcell.py layout/common.py cells/bitcell.spice
+	klayout -zz -r layout/bitcell_tile.py -rd out=$@
+
+# Check the generated schematics and extract every layout
+netlist: build/netlist/bitcell_tile.spice $(GDS)
+	signoff extract $(CONFIG) $(CELLS)
+
+build/netlist/bitcell_tile.spice: cells/bitcell_tile.py cells/bitcell_tile.spice
+	@mkdir -p $(dir $@)
+	$(PYTHON) cells/bitcell_tile.py > $@
+	@cmp -s $@ cells/bitcell_tile.spice || { echo "netlist: cells/bitcell_tile.spice is stale; run python3 cells/bitcell_tile.py > cells/bitcell_tile.spice"; exit 1; }
+	@echo "netlist: cells/bitcell_tile.spice matches its generator"
+
+# Simulate the bit cell bench on the extracted cell at every corner
+figures: $(GDS)
+	signoff sim $(CONFIG) bitcell -j $(JOBS)
+
+# Run the unit tests, the sign-off and the project's own checks
+test: unit signoff checks
+
+# Each step prints the time it took
+TIMED = start=$$(date +%s); $(1) || exit 1; echo "make: $@ took $$(( $$(date +%s) - start )) s"
+
+unit:
+	@$(call TIMED,tclsh tests/all.tcl)
+
+signoff: layout netlist
+	@$(call TIMED,signoff run $(CONFIG) -j $(JOBS))
+
+checks: signoff
+	@$(call TIMED,tclsh tests/read_current_check.tcl build/signoff/read_path/spec/values.csv)
+
+clean:
+	rm -rf build

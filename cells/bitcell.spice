@@ -1,0 +1,12 @@
+* 6T bit cell
+
+* Access devices are long and narrow so that the read current stays near
+* 50 uA at ff_cold (design review, finding 1).
+.subckt bitcell BL BLB WL VDD VSS
+XAX1 BL WL Q VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XPD1 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+XPD2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+XAX2 BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+.ends bitcell

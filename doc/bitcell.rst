@@ -1,0 +1,121 @@
+Bit cell
+========
+
+The bit cell is the project's own six-transistor SRAM cell, drawn with the
+kit's low-voltage devices to the kit's ordinary logic rules. It stores one
+bit on the cross-coupled inverters and is read and written through two NMOS
+access devices on the wordline. The schematic is ``cells/bitcell.spice`` and
+the layout is made by ``layout/bitcell.py``, which reads the device sizes
+from that schematic, so the two views cannot disagree.
+
+Ports
+-----
+
+======  ========  ==========================================
+Port    Layer     Use
+======  ========  ==========================================
+BL      Metal2    bitline, true side, runs along the left edge
+BLB     Metal2    bitline, complement side, along the right edge
+WL      Metal3    wordline, across the bottom of the cell
+VDD     Metal1    supply rail on the top edge, shared with the cell above
+VSS     Metal1    ground rail on the bottom edge, shared with the cell below
+======  ========  ==========================================
+
+Sizes
+-----
+
+The access devices are long and narrow. The design review showed that a
+0.3/0.13 access device reads 122 uA at ff_cold, which discharges the bitline
+too fast for the replica timing window, so length is used to bring the read
+current to about 50 uA. The pull-ups are lengthened to 0.2 um to give the
+write margin at sf_cold, where slow NMOS access devices fight fast PMOS
+pull-ups. The pull-down length is the minimum, and with the weak access
+device the cell ratio is about 7.7, so reads disturb the cell very little.
+
+===========  ======  ======  ======
+Device       Type    W (um)  L (um)
+===========  ======  ======  ======
+XAX1, XAX2   nmos    0.15    0.50
+XPD1, XPD2   nmos    0.30    0.13
+XPU1, XPU2   pmos    0.15    0.20
+===========  ======  ======  ======
+
+Layout
+------
+
+The four NMOS devices share one diffusion row with pads for BL, Q, VSS, QB
+and BLB. The two pull-ups share a second row in the N-well above it. Q
+reaches the right-hand gate on a Metal1 strap near the NMOS row, and QB
+reaches the left-hand gate on a strap near the PMOS row. Each strap reaches
+the pad in the far row through Metal2.
+
+The cell tiles mirrored in X and Y. The substrate tie sits under the VSS rail
+on the bottom edge and the well tie under the VDD rail on the top edge, so a
+mirrored neighbour shares both, and every cell carries its own ties for
+LU.a and LU.b. The ``bitcell_tile`` cell is a 4 x 4 tile made by
+``layout/bitcell_tile.py``, mirrored on odd columns and odd rows, with the
+VSS rails joined on a Metal2 spine at the left and the VDD rails on one at
+the right. Its schematic ``cells/bitcell_tile.spice`` is written by
+``cells/bitcell_tile.py``.
+
+The cell pitch is 3.42 x 2.77 um, 9.47 um2. The kit's SRAM cell
+(``RM_IHPSG13_1P_BITKIT_CELL`` in the kit's 64x64 macro) is placed at a pitch of
+2.81 x 1.07 um, 3.01 um2, so this cell is about 3.1 times larger. The kit's
+cell uses SRAM rules, and this one keeps to the logic rules and is made of
+separate PCells, each with its own contacted pads and gate end caps.
+
+Figures
+-------
+
+The bench ``benches/bitcell.sp`` holds three copies of the cell, one for
+each stress.
+
+============  =============================================================
+Figure        How it is measured
+============  =============================================================
+read current  current out of BL with the wordline and both bitlines at VDD
+              and Q at its stable low level
+read margin   static voltage noise margin of the read N-curve. A source
+              forces Q with the wordline and bitlines at VDD, and the
+              margin is the distance from the stable point to the trip
+              point, where the source's current crosses zero
+write margin  the BL voltage at which the cell flips, as BL falls slowly
+              from VDD with the wordline high and BLB at VDD
+hold margin   static voltage noise margin of the N-curve with the wordline
+              off and the bitlines at VDD
+============  =============================================================
+
+The table gives the figures of the extracted cell (Magic, wiring
+capacitance only) at each corner of the specification, from the run
+``signoff run signoff/read_path.toml``. They are stretch rows of the
+project's own, so they are printed and gate nothing.
+
+=========  ==========  ===========  ============  ===========
+Corner     Read (uA)   Read (mV)    Write (mV)    Hold (mV)
+=========  ==========  ===========  ============  ===========
+tt         29.9        522          323           550
+ss_hot     15.1        479          258           499
+ff_cold    51.6        556          395           597
+sf_cold    22.3        500          245           555
+fs_hot     32.5        519          358           528
+=========  ==========  ===========  ============  ===========
+
+The read current at ff_cold is 51.6 uA, at the 50 uA target of the design
+review, and 15.1 uA at ss_hot. The write margin is least at sf_cold, at
+245 mV, so a write driver must pull the bitline below 245 mV there.
+
+Checks of the figures
+---------------------
+
+``tests/read_current_check.tcl`` runs a second simulation of the read
+current. It writes the schematic cell to 0 through BL, reads it with BL back
+at VDD and takes the current from the BL source once it has settled, without
+forcing Q. At tt it gives 29.945 uA, the same as the extracted bench's
+29.945 uA, and the check fails if the two differ by more than 5%. Both use
+the same device models, and the wiring capacitance of the extraction does
+not enter a settled current, so the check proves the bench's measurement,
+not the extraction.
+
+``tests/bench_bitcell.test`` runs the bench on the schematic cell and on a
+cell with one pull-down left out. That cell has one stable state, and the
+bench fails on it because the N-curve has no trip point.

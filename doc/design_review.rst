@@ -1,0 +1,140 @@
+Design review
+=============
+
+This table follows the design review of the architecture and the second
+review of the plan. For each finding it gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. A finding whose part is not built yet says so and names its row in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sense-enable chain's own delay sets the swing. With a 0.3/0.13
+       access device the cell reads 122 uA at ff_cold, and the chain alone
+       gives 180 to 250 mV, so the highest-corner swing row fails.
+     - breaks a requirement
+     - The array wordline starts through ``start_delay``, a drawn copy of
+       the chain. The bit cell is sized for about 50 uA at ff_cold with a
+       0.15/0.5 access device. The extracted cell reads 51.6 uA at ff_cold
+       and 15.1 uA at ss_hot (``doc/bitcell.rst``, run ``signoff run
+       signoff/read_path.toml``).
+     - The cell sizing is built and measured by the ``bitcell`` bench. The
+       ``read`` bench rows and the swing study with and without
+       ``start_delay`` are not built yet (``read_path:spec:bl_swing_min``,
+       ``read_path:spec:bl_swing_max``, ``cell:start_delay``).
+   * - 2
+     - The replica-load fault cannot fail the lowest-swing row while the
+       replica carries a dummy multiplexer and sense-amplifier load.
+     - a planted fault goes uncaught
+     - The replica load is made of held-off cells only, with k of 4 or
+       fewer, and the fault cuts it to k + 2 cells. Its swing is worked out
+       in the sheet before it is planted.
+     - Not built yet (``cell:replica_column``, ``fault:replica_load_cut``).
+   * - 3
+     - The locked march row named ``read_path`` while its bench holds
+       ``read_path_trim``.
+     - blocks sign-off
+     - The locked row names ``read_path_trim``.
+     - The copied lock, checked by signoff's ``lock`` check in every run.
+       The march bench is not built yet (``read_path:spec:march_errors``).
+   * - 4
+     - One technology record per process corner misses the gm/ID
+       invariant at the other temperature.
+     - breaks a requirement
+     - One record per corner of the specification. The project's corner
+       table (``scripts/corners.tcl``) holds the five corners of the lock
+       and the two crossings, and refuses any other name.
+     - ``tests/corners.test`` compares the table with the lock and tests
+       that an unknown name is refused. The records and the gm/ID test are
+       not built yet (``sizing:extraction``, ``sizing:gm_id_invariant``).
+   * - 5
+     - Half-selected columns develop two to three times the selected
+       swing, and printing all 16 bitlines judges them against 250 mV.
+     - blocks sign-off
+     - ``bl_swing_mv`` is taken at the four sense-amplifier inputs, and the
+       bench steps the multiplexer through its four positions for each data
+       value.
+     - Not built yet (``read_path:spec:bl_swing_max``).
+   * - 6
+     - CI ran past 60 minutes.
+     - CI over time
+     - Five CI corners, the pattern test on the trimmed array, and a budget
+       redone from the measured speed of the extracted read path.
+     - ``.ci/run`` prints the time of each step. The read-path benches are
+       not built yet, so the budget is not redone yet (``cell:read_path``).
+   * - 7
+     - A layout fault could void the read bench, because only ports were
+       labelled in the top cell.
+     - a planted fault goes uncaught
+     - The sense-amplifier inputs, SAE, RBL and WLEN are labelled in the
+       top cell, and a circuit fault patches both views.
+     - Not built yet (``cell:read_path``, ``fault:replica_load_cut``).
+   * - 8
+     - The output latch's power-up state can hide the first DOUT edge.
+     - degrades a figure's truth
+     - The read bench begins with a read of the complement value.
+     - Not built yet (``read_path:spec:clk_to_q``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - 1
+     - After a write to row 3, row 5 is addressed. The delayed wordline
+       enable stays high for the ``start_delay`` time after CLK falls,
+       while the row selects may already have changed, so row 5's wordline
+       can open on bitlines that still hold write data.
+     - can corrupt a cell
+     - The case holds for the plan. ``tests/review_write_then_other_row.tcl``
+       opens row 5's wordline on a column just written, at every corner.
+       With a 1 um precharge device starting at CLK fall and row 5 opening
+       50 ps later, row 5 kept its data for glitches of 60 to 130 ps. With
+       the bitline left at its write level, row 5 flipped at every corner
+       for a 130 ps glitch and at ff_cold already for 60 ps. The safety
+       therefore rests on a race between precharge and the delayed enable.
+       The rule for the control block, not built yet, is that the row
+       selects are held and precharge is delayed until the delayed enable
+       at the array wordline drivers has fallen, and the control interface
+       states it.
+     - Not built yet. The read-path test of a write followed by a read of
+       another row holding opposite data stands as
+       ``review:write_then_other_row`` in ``signoff/pending``.
+
+Checked and held
+----------------
+
+These cases of the first review were worked and found sound. Each is
+written here as the review gave it. None is built yet in this project, so
+none is re-run here.
+
+================================================  =============================================
+Case                                              Result in the review
+================================================  =============================================
+one input device widened 15% against the 3-sigma  mean shifts by 45 to 84 mV, caught by the
+offset row                                        3-sigma row, not by the sigma row
+AVT divided by WL against the 40-run Monte Carlo  off by 2x at 0.25 and 4 um2, caught
+offset of a 3 um2-a-device pair                   3.8 mV from a 40-run Monte Carlo against 3.9 mV
+                                                  from the formula
+write at sf_cold with the trial cell              flips in 91 ps
+clock to DOUT at ss_hot                           about 1.0 to 1.2 ns by a rough sum
+worst-corner picker with min and max swapped      caught by its own unit test
+================================================  =============================================

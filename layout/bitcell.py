@@ -1,0 +1,179 @@
+# 6T bit cell layout
+
+# Run as: klayout -zz -r layout/bitcell.py -rd out=build/gds/bitcell.gds
+# Device sizes come from cells/bitcell.spice, so both views agree.
+#
+# The cell tiles mirrored in X and Y. The NMOS devices share one
+# diffusion row (BL, Q, VSS, QB, BLB pads), the PMOS pull-ups share a
+# second row above it. VSS and the substrate tie sit on the bottom edge,
+# VDD and the well tie on the top edge, both shared with the mirrored
+# neighbour. Bitlines run on Metal2 at the side edges, the wordline on
+# Metal3 across the bottom. Q crosses to the right gate on a Metal1 strap
+# near the NMOS row and QB to the left gate on a strap near the PMOS row;
+# each strap reaches its far pad through Metal2.
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+import common as c  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+
+# Rows and edges in nm
+MARGIN = 110          # chain to the side edge (half of Act.b and M2.b across a mirror)
+NMOS_BOTTOM = 760     # leaves the wordline contact and its Metal2 pad below the row
+ROW_GAP = 1000        # NMOS top to PMOS bottom, for the two straps and their poly pads
+TOP_ABOVE_PMOS = 410  # PMOS top to the cell's top edge, for pSD and the well tie
+RAIL = 300            # VDD and VSS rail width, centred on the edge
+TAP = 800             # tie length along the edge
+STRAP = 210           # strap height, a Via1 plus its Metal1 enclosure
+
+
+def place(cell, device, pads, x, y):
+    """Place a device with its left pad's lower left corner at (x, y)."""
+    cell.insert(db.CellInstArray(device.cell_index(),
+                                 db.Trans(int(x - pads[0].left), int(y - pads[0].bottom))))
+
+
+def gate_span(pads, gate, x):
+    """Return the gate's x range for a device placed at x."""
+    return (x + gate.left - pads[0].left, x + gate.right - pads[0].left)
+
+
+def build(layout):
+    devices = c.read_devices("cells/bitcell.spice", "bitcell")
+    for left, right in (("XAX1", "XAX2"), ("XPD1", "XPD2"), ("XPU1", "XPU2")):
+        if devices[left] != devices[right]:
+            c.fail(f"layout: {left} and {right} differ; the cell is drawn symmetric")
+    _, ax_w, ax_l = devices["XAX1"]
+    _, pd_w, pd_l = devices["XPD1"]
+    _, pu_w, pu_l = devices["XPU1"]
+
+    # Make the three device variants
+    access = c.device(layout, "nmos", ax_w, ax_l)
+    pulldown = c.device(layout, "nmos", pd_w, pd_l)
+    pullup = c.device(layout, "pmos", pu_w, pu_l)
+    ax_pads, ax_gate = c.geometry(layout, access)
+    pd_pads, pd_gate = c.geometry(layout, pulldown)
+    pu_pads, pu_gate = c.geometry(layout, pullup)
+    ax_pitch = ax_pads[1].left - ax_pads[0].left
+    pd_pitch = pd_pads[1].left - pd_pads[0].left
+    pu_pitch = pu_pads[1].left - pu_pads[0].left
+
+    # Work out rows and pad positions
+    nmos_top = NMOS_BOTTOM + 300
+    pmos_bottom = nmos_top + ROW_GAP
+    pmos_top = pmos_bottom + 300
+    height = pmos_top + TOP_ABOVE_PMOS
+    x_bl = MARGIN
+    x_q = x_bl + ax_pitch
+    x_vss = x_q + pd_pitch
+    x_qb = x_vss + pd_pitch
+    x_blb = x_qb + ax_pitch
+    width = x_blb + 300 + MARGIN
+    centre = x_vss + 150
+    x_qp = centre - 150 - pu_pitch
+    x_vdd = centre - 150
+
+    cell = layout.create_cell("bitcell")
+    box = lambda name, *edges: c.box(cell, layout, name, *edges)  # noqa: E731
+
+    # Place the NMOS row and the PMOS row
+    place(cell, access, ax_pads, x_bl, NMOS_BOTTOM)
+    place(cell, pulldown, pd_pads, x_q, NMOS_BOTTOM)
+    place(cell, pulldown, pd_pads, x_vss, NMOS_BOTTOM)
+    place(cell, access, ax_pads, x_qb, NMOS_BOTTOM)
+    place(cell, pullup, pu_pads, x_qp, pmos_bottom)
+    place(cell, pullup, pu_pads, x_vdd, pmos_bottom)
+
+    # Join each inverter's gates across the row gap
+    gates = {}
+    for name, n_span, p_span in (
+            ("QB", gate_span(pd_pads, pd_gate, x_q), gate_span(pu_pads, pu_gate, x_qp)),
+            ("Q", gate_span(pd_pads, pd_gate, x_vss), gate_span(pu_pads, pu_gate, x_vdd))):
+        left, right = min(n_span[0], p_span[0]), max(n_span[1], p_span[1])
+        box("GatPoly", left, nmos_top + 100, right, pmos_bottom - 100)
+        gates[name] = (left + right) / 2
+
+    # Cross-couple Q to the right gate near the NMOS row
+    strap_q = nmos_top + 180 + STRAP / 2
+    q_n = x_q + 150
+    q_p = x_qp + 150
+    box("Metal1", q_n - 80, NMOS_BOTTOM, q_n + 80, strap_q)
+    box("Metal1", q_p - 145, strap_q - STRAP / 2, gates["Q"] + 130, strap_q + STRAP / 2)
+    c.square(cell, layout, "GatPoly", gates["Q"], strap_q, 300)
+    c.square(cell, layout, "Cont", gates["Q"], strap_q, c.CONT)
+    c.square(cell, layout, "Via1", q_p, strap_q, c.VIA)
+    box("Metal2", q_p - 100, strap_q - 145, q_p + 100, pmos_bottom + 295)
+    c.square(cell, layout, "Via1", q_p, pmos_bottom + 150, c.VIA)
+    box("Metal1", q_p - 145, pmos_bottom, q_p + 145, pmos_top + 20)
+
+    # Cross-couple QB to the left gate near the PMOS row
+    strap_qb = pmos_bottom - 180 - STRAP / 2
+    qb_n = x_qb + 150
+    qb_p = x_vdd + pu_pitch + 150
+    box("Metal1", qb_n - 145, NMOS_BOTTOM - 30, qb_n + 145, nmos_top)
+    c.square(cell, layout, "Via1", qb_n, NMOS_BOTTOM + 150, c.VIA)
+    box("Metal2", qb_n - 100, NMOS_BOTTOM + 5, qb_n + 100, strap_qb + 145)
+    c.square(cell, layout, "Via1", qb_n, strap_qb, c.VIA)
+    box("Metal1", gates["QB"] - 130, strap_qb - STRAP / 2, qb_n + 145, strap_qb + STRAP / 2)
+    box("Metal1", qb_p - 80, strap_qb - STRAP / 2, qb_p + 80, pmos_bottom + 20)
+    c.square(cell, layout, "GatPoly", gates["QB"], strap_qb, 300)
+    c.square(cell, layout, "Cont", gates["QB"], strap_qb, c.CONT)
+
+    # Bring each access gate down to the wordline on Metal3
+    wordline = 480
+    for x in (x_bl, x_qb):
+        left, right = gate_span(ax_pads, ax_gate, x)
+        middle = (left + right) / 2
+        box("GatPoly", left, wordline - 150, right, NMOS_BOTTOM)
+        c.square(cell, layout, "Cont", middle, wordline, c.CONT)
+        box("Metal1", middle - 160, wordline - 150, middle + 160, wordline + 150)
+        c.square(cell, layout, "Via1", middle, wordline, c.VIA)
+        box("Metal2", middle - 150, wordline - 150, middle + 150, wordline + 350)
+        c.square(cell, layout, "Via2", middle, wordline, c.VIA)
+    box("Metal3", 0, wordline - 150, width, wordline + 150)
+
+    # Run the bitlines on Metal2 along the side edges
+    for x in (x_bl + 150, x_blb + 150):
+        box("Metal1", x - 145, NMOS_BOTTOM - 20, x + 145, nmos_top + 20)
+        c.square(cell, layout, "Via1", x, NMOS_BOTTOM + 150, c.VIA)
+        box("Metal2", x - 100, 0, x + 100, height)
+
+    # Tie VSS and the substrate on the bottom edge
+    box("Metal1", centre - 80, 0, centre + 80, NMOS_BOTTOM)
+    box("Metal1", 0, -RAIL / 2, width, RAIL / 2)
+    box("Activ", centre - TAP / 2, -150, centre + TAP / 2, 150)
+    box("pSD", centre - TAP / 2 - 30, -180, centre + TAP / 2 + 30, 180)
+    for dx in (-170, 170):
+        c.square(cell, layout, "Cont", centre + dx, 0, c.CONT)
+
+    # Tie VDD and the well on the top edge
+    box("Metal1", centre - 80, pmos_bottom + 20, centre + 80, height)
+    box("Metal1", 0, height - RAIL / 2, width, height + RAIL / 2)
+    box("Activ", centre - TAP / 2, height - 150, centre + TAP / 2, height + 150)
+    for dx in (-170, 170):
+        c.square(cell, layout, "Cont", centre + dx, height, c.CONT)
+    box("NWell", 0, pmos_bottom - 310, width, height + 390)
+
+    return cell, width, height, {
+        "BL": ("Metal2", x_bl + 150, height - 200),
+        "BLB": ("Metal2", x_blb + 150, height - 200),
+        "WL": ("Metal3", 200, wordline),
+        "VDD": ("Metal1", 200, height),
+        "VSS": ("Metal1", 200, 0),
+    }
+
+
+def main():
+    layout = c.new_layout()
+    cell, width, height, ports = build(layout)
+    for name, (metal, x, y) in ports.items():
+        c.label(cell, layout, metal, name, x, y, size=140)
+    print(f"layout: bitcell pitch {width / 1000:.3f} x {height / 1000:.3f} um")
+    c.write(layout, cell, out)  # noqa: F821 (set by klayout -rd)
+
+
+if __name__ == "__main__":
+    c.run(main)

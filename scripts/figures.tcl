@@ -1,0 +1,69 @@
+# Figures from signoff tables and ngspice logs
+
+namespace eval figures {}
+
+# Return the value of one row at one corner of signoff's spec/values.csv
+proc figures::read_value {path row where} {
+    if {![file readable $path]} {
+        error "figures: $path not found"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "figures: $path: unexpected header '[lindex $lines 0]'"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "figures: $path: unparsed line '$line'"
+        }
+        lassign $fields name corner value
+        if {$name eq $row && $corner eq $where} {
+            if {![string is double -strict $value]} {
+                error "figures: $path: $row at $where is '$value', not a number"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "figures: $path: [llength $found] values of $row at $where, expected 1"
+    }
+    return [lindex $found 0]
+}
+
+# Return the value printed as "name = value" in an ngspice log
+proc figures::log_figure {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "figures: $name is '$value', not a number"
+            }
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "figures: [llength $found] values of $name in the log, expected 1"
+    }
+    return [lindex $found 0]
+}
+
+# Return the difference of measured from reference, relative to reference
+proc figures::relative {measured reference} {
+    foreach value [list $measured $reference] {
+        if {![string is double -strict $value]} {
+            error "figures: '$value' is not a number"
+        }
+    }
+    if {$reference == 0} {
+        error "figures: the reference is zero"
+    }
+    return [expr {($measured - $reference) / double($reference)}]
+}
+
+# Tell whether two figures agree within a relative tolerance
+proc figures::agree {measured reference tolerance} {
+    return [expr {abs([relative $measured $reference]) <= $tolerance}]
+}

@@ -1,0 +1,11 @@
+* Bit cell with the Q pull-down left out, for the bench test
+
+* Q cannot be held low, so the cell has one stable state and the N-curve
+* loses its trip point.
+.subckt bitcell BL BLB WL VDD VSS
+XAX1 BL WL Q VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+XPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+XPD2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.2u ng=1
+XAX2 BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+.ends bitcell
