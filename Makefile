@@ -11,10 +11,16 @@ CONFIG := signoff/read_path.toml
 CELLS := bitcell bitcell_tile
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlist figures test unit checks signoff clean
+SHEETS := binkley_ota_dc binkley_ota_balanced binkley_ota_ac
 
-# Build every view and print the bit cell's figures
-all: layout netlist figures
+.PHONY: all layout netlist figures sheets test unit checks signoff clean
+
+# Build every view, print the bit cell's figures and the sizing sheets
+all: layout netlist figures sheets
+
+# Print each sizing sheet and write its parameters to build/params
+sheets:
+	@for sheet in $(SHEETS); do tclsh bin/icsize sheet sheets/$$sheet.tcl --corner tt || exit 1; echo; done
 
 # Draw each cell with its generator
 layout: $(GDS)

@@ -1,6 +1,6 @@
 # ngspice runs for the project's own checks
 
-source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] icsize corners.tcl]
 
 namespace eval spice {
     variable kit ihp-sg13g2

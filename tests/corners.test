@@ -4,7 +4,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts corners.tcl]
+source [file join $root icsize corners.tcl]
 
 # Read the corners of the locked specification
 proc locked_corners {path} {

@@ -1,0 +1,162 @@
+# Device equations
+
+# Equations after Tradeoffs and Optimization in Analog CMOS Design
+# (Binkley, MIXDES 2007), Tables 2 to 6. IC' carries the velocity
+# saturation and vertical field terms, with (L ECRIT)' = L ECRIT || 1/theta.
+
+namespace eval icsize {
+    variable grid 10e-9
+    variable finger_min 0.15e-6
+    variable finger_max 5e-6
+}
+
+# Return a device row checked and converted to SI, or fail naming the field
+proc icsize::parse_row {row} {
+    if {[catch {llength $row} count] || $count < 5 || $count % 2 == 0} {
+        error "row '$row': expected {name type ID IC L} and optional -va VA"
+    }
+    lassign $row name type current ic length
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "row '$row': name '$name' is not a device name"
+    }
+    if {$type ni {nmos pmos}} {
+        error "row $name: type '$type' is not nmos or pmos"
+    }
+    set result [dict create name $name type $type]
+    foreach {field text} [list ID $current IC $ic L $length] {
+        if {[catch {number $text} value]} {
+            error "row $name: field $field: $value"
+        }
+        if {$value <= 0} {
+            error "row $name: field $field is $text, not above zero"
+        }
+        dict set result $field $value
+    }
+    foreach {option text} [lrange $row 5 end] {
+        if {$option ne "-va"} {
+            error "row $name: unknown option '$option'"
+        }
+        if {[catch {number $text} value] || $value <= 0} {
+            error "row $name: field VA is '$text', not a voltage above zero"
+        }
+        dict set result VA $value
+    }
+    return $result
+}
+
+# Return VEFF = VGS - VT of Table 4 at an inversion coefficient
+proc icsize::veff {n UT ic} {
+    return [expr {2 * $n * $UT * log(exp(sqrt($ic)) - 1)}]
+}
+
+# Return VDSAT of Table 4
+proc icsize::vdsat {UT ic} {
+    return [expr {2 * $UT * sqrt($ic + 0.25) + 3 * $UT}]
+}
+
+# Return gm/ID of Table 4, double square-root form
+proc icsize::gm_id {n UT ic} {
+    return [expr {1.0 / ($n * $UT * sqrt($ic + 0.5 * sqrt($ic) + 1))}]
+}
+
+# Return the intrinsic capacitance shares Cgsi/CGOX and Cgbi/CGOX
+# Continuous between the limits of Table 5: Cgsi/CGOX from 0 in weak to
+# 2/3 in strong inversion, Cgbi/CGOX from (n-1)/n to (n-1)/3n, with the
+# centre of moderate inversion (IC = 1) halfway.
+proc icsize::capacitance_shares {n ic} {
+    set share [expr {(2.0 / 3.0) * $ic / (1 + $ic)}]
+    return [list $share [expr {($n - 1) / $n * (1 - $share)}]]
+}
+
+# Return the shape of a device snapped to the layout grid
+proc icsize::snap_width {width} {
+    variable grid
+    variable finger_min
+    variable finger_max
+    set fingers [expr {max(1, int(ceil($width / $finger_max - 1e-9)))}]
+    set finger [expr {max($finger_min, round($width / $fingers / $grid) * $grid)}]
+    return [list $fingers [expr {$fingers * $finger}]]
+}
+
+# Return every figure of one device row under a record
+# With snap 1 the width is snapped and the figures follow the snapped IC.
+proc icsize::evaluate {record row {snap 1}} {
+    variable boltzmann
+    set device [parse_row $row]
+    dict with device {}
+    if {[catch {binned $record $type $L} bin]} {
+        error "row $name: field L: $bin"
+    }
+    set parameters [dict get $record $type]
+    set I0 [dict get $bin I0]
+    set n [dict get $bin n0]
+    set VT0 [dict get $bin VT0]
+    set UT [thermal_voltage [dict get $record temperature]]
+    set kelvin [expr {[dict get $record temperature] + 273.15}]
+    set Leff [expr {$L - [dict get $parameters DL]}]
+    if {$Leff <= 0} {
+        error "row $name: field L is shorter than the record's DL"
+    }
+
+    # Size from the shape factor W/L = ID / (I0 IC)
+    set width [expr {$ID / ($I0 * $IC) * $Leff}]
+    set fingers 1
+    set built $IC
+    if {$snap} {
+        lassign [snap_width $width] fingers width
+        set built [expr {$ID / ($I0 * $width / $Leff)}]
+    }
+    set ic $built
+
+    # Velocity saturation and vertical field mobility reduction
+    set ecrit [dict get $parameters ECRIT]
+    set theta [dict get $parameters theta]
+    set lecrit [expr {1.0 / (1.0 / ($Leff * $ecrit) + $theta)}]
+    set iccrit [expr {pow($lecrit / (4 * $n * $UT), 2)}]
+    set ic_veff [expr {$ic * (1 + $ic / (4 * $iccrit))}]
+    set ic_gm [expr {$ic * (1 + $ic / $iccrit)}]
+
+    # Bias voltages
+    set veff [veff $n $UT $ic_veff]
+    set sign [expr {$type eq "nmos" ? 1 : -1}]
+    set vgs [expr {$VT0 + $sign * $veff}]
+    set vdsat [vdsat $UT $ic]
+
+    # Transconductance, double square-root form
+    set gm_id [gm_id $n $UT $ic_gm]
+    set gm [expr {$gm_id * $ID}]
+
+    # Intrinsic capacitances
+    set cgox [expr {[dict get $parameters Cox] * $width * $Leff}]
+    lassign [capacitance_shares $n $ic] gs_share gb_share
+    set cgsi [expr {$cgox * $gs_share}]
+    set cgbi [expr {$cgox * $gb_share}]
+    set cgs [expr {$cgsi + [dict get $parameters CGSO] * $width}]
+    set cgb [expr {$cgbi + [dict get $parameters CGBO] * $Leff}]
+    set fti [expr {$gm / (2 * acos(-1) * ($cgsi + $cgbi))}]
+
+    # Thermal noise factor from 1/2 in weak inversion to gamma in strong
+    set gamma [expr {(0.5 + [dict get $parameters gamma] * $ic) / (1 + $ic)}]
+    set svg [expr {sqrt(4 * $boltzmann * $kelvin * $gamma * $n / $gm)}]
+
+    # Pair mismatch, 1 sigma
+    set avt [dict get $parameters AVT0]
+    set akp [dict get $parameters AKP]
+    set dvgs [expr {sqrt(($avt * $avt + pow($akp / $gm_id, 2)) / ($width * $Leff))}]
+    set did [expr {$gm_id * $dvgs}]
+
+    set result [dict create name $name type $type ID $ID IC $IC IC_built $built \
+                    L $L Leff $Leff W $width fingers $fingers \
+                    WL [expr {$width * $Leff}] S [expr {$width / $Leff}] \
+                    I0 $I0 n $n VT $VT0 UT $UT ICcrit $iccrit \
+                    VEFF $veff VGS $vgs VDSAT $vdsat gm_id $gm_id gm $gm gms [expr {$n * $gm}] \
+                    Cgsi $cgsi Cgbi $cgbi Cgs $cgs Cgb $cgb fTi $fti \
+                    gamma $gamma SVG $svg dVGS $dvgs dID $did]
+    if {[dict exists $device VA]} {
+        set gds [expr {$ID / $VA}]
+        dict set result VA $VA
+        dict set result gds $gds
+        dict set result AVi [expr {$gm / $gds}]
+    }
+    return $result
+}
