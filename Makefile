@@ -8,15 +8,22 @@ JOBS ?= 2
 export PDK_ROOT PDK KLAYOUT_PATH
 
 CONFIG := signoff/read_path.toml
+CORNERS := tt ss_hot ff_cold sf_cold fs_hot
 CELLS := bitcell bitcell_tile
 GDS := $(CELLS:%=build/gds/%.gds)
 
 SHEETS := binkley_ota_dc binkley_ota_balanced binkley_ota_ac
 
-.PHONY: all layout netlist figures sheets test unit checks signoff clean
+.PHONY: all layout netlist figures sheets tech test unit checks signoff clean
 
 # Build every view, print the bit cell's figures and the sizing sheets
 all: layout netlist figures sheets
+
+# Extract the technology records of every corner, side by side
+tech: $(CORNERS:%=tech-%)
+
+tech-%:
+	tclsh bin/icsize extract --corner $*
 
 # Print each sizing sheet and write its parameters to build/params
 sheets:
@@ -59,6 +66,8 @@ signoff: layout netlist
 
 checks: signoff
 	@$(call TIMED,tclsh tests/read_current_check.tcl build/signoff/read_path/spec/values.csv)
+	@$(call TIMED,tclsh tests/gm_id_invariant.tcl)
+	@$(call TIMED,tclsh tests/offset_invariant.tcl)
 
 clean:
 	rm -rf build

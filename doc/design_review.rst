@@ -56,8 +56,11 @@ First review
        table (``scripts/corners.tcl``) holds the five corners of the lock
        and the two crossings, and refuses any other name.
      - ``tests/corners.test`` compares the table with the lock and tests
-       that an unknown name is refused. The records and the gm/ID test are
-       not built yet (``sizing:extraction``, ``sizing:gm_id_invariant``).
+       that an unknown name is refused. ``icsize extract`` writes one record
+       a corner, and ``tests/gm_id_invariant.tcl`` checks gm/ID at all five
+       corners. 29 of its 30 cases pass; the nMOS at 0.13 um at ss_hot
+       misses by 13.6% at IC 10 and is listed
+       (``sizing:gm_id_invariant:ss_hot:nmos:0.13``).
    * - 5
      - Half-selected columns develop two to three times the selected
        swing, and printing all 16 bitlines judges them against 250 mV.
@@ -123,15 +126,17 @@ Checked and held
 ----------------
 
 These cases of the first review were worked and found sound. Each is
-written here as the review gave it. None is built yet in this project, so
-none is re-run here.
+written here as the review gave it. Only the AVT fault is built in this
+project so far, and only it is re-run here.
 
 ================================================  =============================================
 Case                                              Result in the review
 ================================================  =============================================
 one input device widened 15% against the 3-sigma  mean shifts by 45 to 84 mV, caught by the
 offset row                                        3-sigma row, not by the sigma row
-AVT divided by WL against the 40-run Monte Carlo  off by 2x at 0.25 and 4 um2, caught
+AVT divided by WL against the 40-run Monte Carlo  off by 2x at 0.25 and 4 um2, caught. Built here
+                                                  as the fault ``avt_over_wl``; the project's
+                                                  run gives +68% and -50% for nMOS
 offset of a 3 um2-a-device pair                   3.8 mV from a 40-run Monte Carlo against 3.9 mV
                                                   from the formula
 write at sf_cold with the trial cell              flips in 91 ps

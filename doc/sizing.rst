@@ -111,6 +111,131 @@ The example sheets ``sheets/binkley_ota_dc.tcl``, ``_balanced.tcl`` and
 Their circuit equations, in ``sheets/binkley_ota_figures.tcl``, follow the
 paper's Fig. 13.
 
+Technology records of SG13G2
+----------------------------
+
+You make the record of one corner with
+
+::
+
+    bin/icsize extract --corner tt
+
+or all five corners side by side with ``make tech``. The corner names come
+from one table in the tool that mirrors the specification (tt, ss_hot,
+ff_cold, sf_cold, fs_hot) and adds the two crossings that run outside CI
+(ss_cold and ff_hot_low). Any other name is refused. Each corner gets its
+own record, ``tech/sg13g2_lv_CORNER.tcl``, because I0 moves with
+temperature far more than UT squared predicts.
+
+The extraction runs ngspice in batch in ``build/extract/CORNER`` with the
+kit's ``.spiceinit`` beside the deck and one thread, on the kit's
+``cornerMOSlv`` models at the corner's process, supply and temperature.
+Each length bin (0.13, 0.25, 0.5, 1 and 2 um) carries its own I0, n0 and
+VT0, and the tool interpolates them in log L between bins.
+
+==============  ===============================================================
+Parameter       How it is found
+==============  ===============================================================
+n0              the weak-inversion peak of gm/ID of a 5 um wide device at
+                VDS = VDD/2, per bin
+I0              the current per square at which gm/ID falls to the double
+                square-root value at IC = 1, per bin
+VT0             VGS at IC = 1 less VEFF(1), per bin
+ECRIT, theta    least-squares fit of the strong-inversion fall of gm/ID from
+                IC 3 to 30 at all five bins
+DL              the offset from -40 to 60 nm that makes I0 per square
+                flattest across the bins, or zero where the flattest lies at
+                an end of that range and so no one offset serves
+Cox, CGSO       gate capacitance at 1 MHz in strong inversion at VDS = 0,
+                at widths of 2 and 4 um and lengths of 1 and 2 um
+gamma           drain noise at 100 MHz of a 5/2 device in strong inversion,
+                taken as the strong-inversion end of icsize's blend
+AVT0, AKP       40-run Monte Carlo with seed 1 of diode-connected pairs in
+                the corner's ``mos_*_mismatch`` section, at 0.25 um2 (0.5/0.5)
+                and 4 um2 (2/2), each at IC 1 and 10, fitted to
+                sigma^2 WL = AVT0^2 + (ID/gm)^2 AKP^2
+CGBO            not measured, written as zero
+==============  ===============================================================
+
+A missing ngspice, a failed run, an empty or garbled output file or a fit
+that runs away stops the extraction with a message, and nothing is written
+over the record already there. Each record begins with a line that says it
+is generated and by which command. ``tests/extract.test`` extracts tt afresh
+and compares it with the committed record line by line. The five corners
+take about 3 s each, 4 s side by side on 8 cores.
+
+The table gives the extracted records (``make tech``). I0 and n0 are at the
+0.13, 0.5 and 2 um bins. AKP of 0 means the Monte Carlo resolved no
+current-factor term beside the threshold term.
+
+=======  ====  ===================  ===================  ======  =====  =====  =====  =====  =====  ======
+Corner   Type  I0 (uA)              n0                   ECRIT   theta  DL     Cox    CGSO   gamma  AVT0
+                                                         (V/um)  (1/V)  (nm)   (fF/   (fF/          (mV um)
+                                                                               um2)   um)
+=======  ====  ===================  ===================  ======  =====  =====  =====  =====  =====  ======
+tt       nmos  0.454, 0.683, 0.732  1.385, 1.244, 1.219  100     0      0      12.61  0.170  0.70   5.34
+tt       pmos  0.188, 0.184, 0.185  1.444, 1.250, 1.215  100     0      50     12.22  0.448  1.32   2.89
+ss_hot   nmos  0.700, 0.696, 0.704  1.248, 1.225, 1.228  6.17    0.096  -23    11.89  0.024  0.69   5.41
+ss_hot   pmos  0.274, 0.256, 0.277  1.347, 1.279, 1.283  100     0      30     11.70  0.314  1.26   2.90
+ff_cold  nmos  0.324, 0.627, 0.697  1.498, 1.256, 1.209  100     0      0      13.28  0.177  0.74   5.35
+ff_cold  pmos  0.293, 0.171, 0.155  1.595, 1.258, 1.200  100     0.968  0      12.61  0.153  1.40   3.01
+sf_cold  nmos  0.253, 0.540, 0.622  1.371, 1.228, 1.201  100     0      0      12.44  0.166  0.70   5.36
+sf_cold  pmos  0.146, 0.143, 0.145  1.548, 1.250, 1.198  100     0      56     12.54  0.500  1.33   2.90
+fs_hot   nmos  0.814, 0.775, 0.829  1.363, 1.255, 1.266  17.8    0.216  -13    12.74  0.090  0.68   5.35
+fs_hot   pmos  0.282, 0.265, 0.288  1.384, 1.287, 1.288  100     0      38     11.88  0.363  1.28   2.88
+=======  ====  ===================  ===================  ======  =====  =====  =====  =====  =====  ======
+
+ECRIT of 100 V/um is the top of the fit's range. There the fit finds no
+fall of gm/ID below the square-law value for velocity saturation to
+explain, or, at ff_cold for pMOS, leaves the fall to theta. At L = 0.13 um the nMOS gm/ID lies above the square-law value at
+IC 10, because the device's n falls with inversion while the record keeps
+the weak-inversion n0. The pMOS AKP is near 1.3%um, and the nMOS pairs show
+an area law of about -0.6 rather than -0.5 between the two areas, which the
+record, with AKP at 0, does not describe.
+
+Invariants
+----------
+
+``tests/gm_id_invariant.tcl`` compares icsize's gm/ID with ngspice at seven
+inversion coefficients from 0.1 to 10, at L = 0.13, 0.5 and 2 um, for nMOS
+and pMOS at all five corners. Its sweeps use a 3 um wide device, not the
+5 um of the extraction. Each case must agree within 10%. The script prints
+the worst error of every case and writes ``build/invariants/gm_id.png``.
+This table is from its run in ``make test``.
+
+=======  ==========================  ==========================
+Corner   nMOS worst, 0.13/0.5/2 um   pMOS worst, 0.13/0.5/2 um
+=======  ==========================  ==========================
+tt       -8.2, -4.6, -4.2%           +7.3, -5.1, -4.9%
+ss_hot   -13.6, -5.3, -4.7%          +8.9, -5.7, -6.4%
+ff_cold  -9.2, -3.7, -3.2%           -6.1, -5.5, -4.8%
+sf_cold  -9.0, -3.3, -2.8%           +8.5, +6.7, -4.7%
+fs_hot   -8.1, -5.5, -6.6%           +7.9, -5.9, -6.6%
+=======  ==========================  ==========================
+
+29 of the 30 cases pass. The nMOS at 0.13 um at ss_hot misses by 13.6% at
+IC 10 and is listed in ``signoff/pending``. Its cause is the one above. The
+record's ECRIT and theta can only lower gm/ID, so no fit of them reaches it.
+
+``tests/offset_invariant.tcl`` compares icsize's pair dVGS with a 40-run
+Monte Carlo at tt in ``mos_tt_mismatch``, with seed 7 and at IC 3, so that
+neither the samples nor the bias are those of the extraction. Each case
+must agree within 25%. At 0.25 and 4 um2 the laws AVT/WL and AVT/sqrt(WL)
+differ by 2x, so the fault ``avt_over_wl``, which divides AVT by WL, fails
+this check. The ``faults`` check of ``signoff run`` plants it in a copy,
+where the errors become +68% and -50% for nMOS and +127% and -55% for pMOS.
+This table is from its run in ``make test``.
+
+=====  =======  ===========  ============  ======
+Type   Area     icsize (mV)  Monte Carlo   Error
+                             (mV)
+=====  =======  ===========  ============  ======
+nmos   0.25um2  10.673       12.673        -15.8%
+nmos   4 um2    2.668        2.660         +0.3%
+pmos   0.25um2  6.417        5.972         +7.5%
+pmos   4 um2    1.537        1.739         -11.6%
+=====  =======  ===========  ============  ======
+
 Tests against the paper
 -----------------------
 

@@ -6,7 +6,7 @@ namespace eval icsize {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {units corners record device sheet table} {
+foreach part {units corners record device sheet table extract} {
     source [file join $icsize::home $part.tcl]
 }
 

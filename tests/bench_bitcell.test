@@ -34,6 +34,6 @@ test bench-1 {the bench prints the four figures of a good cell} -body {
 
 test bench-2 {a cell with one stable state fails the bench} -body {
     bench [file join $root tests cases bitcell_no_pulldown.spice] tt
-} -returnCodes error -match glob -result {spice: *measure*r_b*}
+} -returnCodes error -match glob -result {ngspice: *measure*r_b*}
 
 cleanupTests

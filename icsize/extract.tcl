@@ -1,0 +1,659 @@
+# Technology extraction from the kit's models
+
+# icsize extract runs ngspice on the kit's cornerMOSlv models in a run
+# folder of its own and fits the record of one corner:
+#   n0     weak-inversion peak of gm/ID, per length bin
+#   I0     current per square where gm/ID meets the double square-root
+#          value at IC = 1, per length bin
+#   VT0    VGS at IC = 1 less VEFF(1), per length bin
+#   ECRIT, theta   fit of the strong-inversion fall of gm/ID at all bins
+#   DL     the length offset that makes I0 per square flattest
+#   Cox, CGSO      gate capacitance in strong inversion at VDS = 0, at two
+#                  widths and two lengths
+#   gamma  drain thermal noise at 100 MHz in strong inversion at the longest bin
+#   AVT0, AKP      40-run fixed-seed Monte Carlo of a pair at 0.25 and 4 um2
+# CGBO is not measured and is written as zero.
+
+namespace eval icsize {
+    variable kit ihp-sg13g2
+    variable bin_lengths {0.13e-6 0.25e-6 0.5e-6 1e-6 2e-6}
+    variable sweep_width 5e-6
+    variable sweep_step 0.002
+    variable mismatch_areas {{0.5e-6 0.5e-6} {2e-6 2e-6}}
+    variable mismatch_ic {1 10}
+    variable mismatch_runs 40
+    variable extraction_seed 1
+}
+
+# Tell whether a program is on PATH, looking afresh each time
+proc icsize::on_path {program} {
+    foreach folder [split $::env(PATH) :] {
+        set path [file join $folder $program]
+        if {$folder ne "" && [file isfile $path] && [file executable $path]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Run one deck with ngspice in a folder and return its log
+proc icsize::ngspice {folder name text {seed ""}} {
+    variable kit
+    if {![on_path ngspice]} {
+        error "ngspice is not on PATH"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "$init not found"
+    }
+    file mkdir $folder
+    file copy -force $init [file join $folder .spiceinit]
+
+    # The seed goes in as an option under the title line; ngspice ignores
+    # rndseed set in .spiceinit for agauss in the kit's mismatch models.
+    if {$seed ne ""} {
+        set lines [split $text \n]
+        set text [join [linsert $lines 1 ".option seed=$seed"] \n]
+    }
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    set ::env(PDK) $kit
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.out} message]
+    cd $here
+    set channel [open [file join $folder $name.out]]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on [file join $folder $name.sp]: $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {error[:!]|failed!|no such vector|is not available|iteration limit|timestep too small} $line]} {
+            error "ngspice: [file join $folder $name.sp]: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+# Return the integers from first to last
+proc icsize::range {first last} {
+    set result {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+# Return the columns of a wrdata file written with wr_singlescale and wr_vecnames
+proc icsize::read_table {path expected {rows 1}} {
+    if {![file readable $path] || [file size $path] == 0} {
+        error "$path: no simulation output"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [string tolower [lindex $lines 0]]
+    if {[llength $names] != $expected} {
+        error "$path: [llength $names] columns, expected $expected"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != $expected} {
+            error "$path: unparsed line '$line'"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {[llength [dict get $columns [lindex $names 0]]] < $rows} {
+        error "$path: [llength [dict get $columns [lindex $names 0]]] rows, expected at least $rows"
+    }
+    return $columns
+}
+
+# Return the model lines of a corner, nominal or with mismatch
+proc icsize::model_lines {process temp {mismatch 0}} {
+    set section mos_$process[expr {$mismatch ? "_mismatch" : ""}]
+    return [list ".lib cornerMOSlv.lib $section" ".temp $temp"]
+}
+
+# Write and run the nominal sweeps: gm/ID against VGS, gate capacitance, noise
+proc icsize::run_nominal {folder process vdd temp} {
+    variable bin_lengths
+    variable sweep_width
+    variable sweep_step
+    set vds [expr {$vdd / 2}]
+    set lines [list "* icsize extraction sweeps" {*}[model_lines $process $temp]]
+    lappend lines "Vdd vdd 0 $vdd" "Vg g 0 0" "Egp gp 0 vdd g 1"
+    set currents {}
+    foreach length $bin_lengths {
+        set tag [format %.0f [expr {$length * 1e9}]]
+        set w [format %.4gu [expr {$sweep_width * 1e6}]]
+        set l [format %.4gu [expr {$length * 1e6}]]
+        lappend lines "Vdn$tag dn$tag 0 $vds" "Xn$tag dn$tag g 0 0 sg13_lv_nmos w=$w l=$l ng=1"
+        lappend lines "Vdp$tag dp$tag 0 $vds" "Xp$tag dp$tag gp vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
+        lappend currents "i(Vdn$tag)" "i(Vdp$tag)"
+    }
+
+    # Gate capacitance in strong inversion at VDS = 0, two widths and two lengths
+    set caps {}
+    foreach type {n p} {
+        foreach {w l} {2 1 4 1 2 2 4 2} {
+            set tag $type${w}_$l
+            if {$type eq "n"} {
+                lappend lines "Vc$tag c$tag 0 dc $vdd ac 1" "Xc$tag 0 c$tag 0 0 sg13_lv_nmos w=${w}u l=${l}u ng=1"
+            } else {
+                lappend lines "Vc$tag c$tag vdd dc -$vdd ac 1" "Xc$tag vdd c$tag vdd vdd sg13_lv_pmos w=${w}u l=${l}u ng=1"
+            }
+            lappend caps "i(Vc$tag)"
+        }
+    }
+
+    # Bias of the noise devices, for their gm, well inside saturation
+    set vgn [expr {0.7 * $vdd}]
+    lappend lines {*}[noise_devices $vdd $vgn]
+
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend lines "dc Vg 0 $vdd $sweep_step" "wrdata sweep.dat [join $currents]"
+    lappend lines "ac lin 1 1e6 1e6" "wrdata caps.dat [join [lmap c $caps {format imag(%s) $c}]]"
+    lappend lines "dc Vgn [expr {$vgn - 0.001}] [expr {$vgn + 0.001}] 0.001" "wrdata noise_bias_n.dat i(Vdnn)"
+    lappend lines "dc Vgp [expr {$vdd - $vgn - 0.001}] [expr {$vdd - $vgn + 0.001}] 0.001" "wrdata noise_bias_p.dat i(Vdpp)"
+    lappend lines ".endc" ".end"
+    ngspice $folder nominal [join $lines \n]
+
+    # Each noise run in a deck of its own, so that its plot is the first.
+    # At 100 MHz the drain noise is thermal; at 1 MHz flicker noise still
+    # doubles it on the 5/2 devices.
+    foreach {tag source} {n Vgn p Vgp} {
+        set deck [list "* icsize drain noise" {*}[model_lines $process $temp] "Vdd vdd 0 $vdd" {*}[noise_devices $vdd $vgn]]
+        lappend deck ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+        lappend deck "noise v(o$tag$tag) $source lin 1 1e8 1e8" "setplot noise1" "wrdata noise_$tag.dat onoise_spectrum"
+        lappend deck ".endc" ".end"
+        ngspice $folder noise_$tag [join $deck \n]
+    }
+    return [list [read_table [file join $folder sweep.dat] [expr {1 + [llength $currents]}] 100] \
+                [read_table [file join $folder caps.dat] [expr {1 + [llength $caps]}]]]
+}
+
+# Return the lines of the two long devices whose drain noise is measured
+# Each drain current is copied into a noiseless 1 ohm resistor.
+proc icsize::noise_devices {vdd vgn} {
+    set vds $vdd
+    return [list "Vgn gn 0 dc $vgn ac 1" "Vdnn dnn 0 $vds" "Xnn dnn gn 0 0 sg13_lv_nmos w=5u l=2u ng=1" \
+                "Fnn 0 onn Vdnn 1" "Rnn onn 0 1 noisy=0" \
+                "Vgp gpn 0 dc [expr {$vdd - $vgn}] ac 1" "Vdpp dpp 0 [expr {$vdd - $vds}]" "Xpp dpp gpn vdd vdd sg13_lv_pmos w=5u l=2u ng=1" \
+                "Fpp 0 opp Vdpp 1" "Rpp opp 0 1 noisy=0"]
+}
+
+# Return gm/ID and ID per square against VGS magnitude from one swept current
+proc icsize::gm_id_curve {vgs currents width length} {
+    set result {}
+    set count [llength $vgs]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        set below [expr {abs([lindex $currents [expr {$index - 1}]])}]
+        set above [expr {abs([lindex $currents [expr {$index + 1}]])}]
+        set here [expr {abs([lindex $currents $index])}]
+        if {$below <= 0 || $above <= 0 || $here <= 0} continue
+        set step [expr {[lindex $vgs [expr {$index + 1}]] - [lindex $vgs [expr {$index - 1}]]}]
+        set gm_id [expr {(log($above) - log($below)) / $step}]
+        lappend result [list [lindex $vgs $index] [expr {$here / ($width / $length)}] $gm_id]
+    }
+    return $result
+}
+
+# Return the point of a curve where gm/ID falls through a value: {VGS ID/square}
+proc icsize::crossing {curve target} {
+    set peak [peak_index $curve]
+    for {set index $peak} {$index < [llength $curve] - 1} {incr index} {
+        lassign [lindex $curve $index] v0 i0 g0
+        lassign [lindex $curve [expr {$index + 1}]] v1 i1 g1
+        if {$g0 >= $target && $g1 < $target} {
+            set fraction [expr {($g0 - $target) / ($g0 - $g1)}]
+            return [list [expr {$v0 + $fraction * ($v1 - $v0)}] \
+                        [expr {exp(log($i0) + $fraction * (log($i1) - log($i0)))}]]
+        }
+    }
+    error "gm/ID never falls to $target"
+}
+
+proc icsize::peak_index {curve} {
+    set best 0
+    set index 0
+    foreach point $curve {
+        if {[lindex $point 2] > [lindex [lindex $curve $best] 2]} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+# Return the model's gm/ID at an IC for a length, n, and velocity terms
+proc icsize::model_gm_id {ic n UT leff ecrit theta} {
+    set lecrit [expr {1.0 / (1.0 / ($leff * $ecrit) + $theta)}]
+    set iccrit [expr {pow($lecrit / (4 * $n * $UT), 2)}]
+    return [gm_id $n $UT [expr {$ic * (1 + $ic / $iccrit)}]]
+}
+
+# Fit the record of one type from its sweeps
+proc icsize::fit_type {type columns UT} {
+    variable bin_lengths
+    variable sweep_width
+    set vgs [dict get $columns v-sweep]
+    set curves {}
+    foreach length $bin_lengths {
+        set tag [format %.0f [expr {$length * 1e9}]]
+        set name [expr {$type eq "nmos" ? "i(vdn$tag)" : "i(vdp$tag)"}]
+        if {![dict exists $columns $name]} {
+            error "sweep output has no column $name"
+        }
+        # Per square of drawn length; DL is applied below
+        dict set curves $length [gm_id_curve $vgs [dict get $columns $name] $sweep_width $length]
+    }
+
+    # n0 from the weak-inversion peak, and the IC = 1 point without velocity terms
+    set bins {}
+    foreach length $bin_lengths {
+        set curve [dict get $curves $length]
+        set peak [lindex [lindex $curve [peak_index $curve]] 2]
+        set n0 [expr {1.0 / ($UT * $peak)}]
+        if {$n0 < 1.0 || $n0 > 2.0} {
+            error "$type L [expr {$length * 1e6}] um: weak-inversion n of $n0 is out of range"
+        }
+        dict set bins $length n0 $n0
+    }
+
+    # Velocity terms and DL, then I0 and VT0 with them, iterated twice
+    set ecrit 1e7
+    set theta 0.0
+    set dl 0.0
+    foreach pass {1 2 3} {
+        set per_square {}
+        foreach length $bin_lengths {
+            set n0 [dict get $bins $length n0]
+            set leff [expr {$length - $dl}]
+            set target [model_gm_id 1 $n0 $UT $leff $ecrit $theta]
+            lassign [crossing [dict get $curves $length] $target] v1 drawn
+            dict set bins $length vgs1 $v1
+            dict set bins $length drawn $drawn
+        }
+        set dl [fit_dl $bins]
+        foreach length $bin_lengths {
+            dict set bins $length I0 [expr {[dict get $bins $length drawn] * ($length - $dl) / $length}]
+        }
+        lassign [fit_velocity $curves $bins $UT $dl] ecrit theta
+    }
+    foreach length $bin_lengths {
+        set n0 [dict get $bins $length n0]
+        set leff [expr {$length - $dl}]
+        set lecrit [expr {1.0 / (1.0 / ($leff * $ecrit) + $theta)}]
+        set iccrit [expr {pow($lecrit / (4 * $n0 * $UT), 2)}]
+        set veff1 [veff $n0 $UT [expr {1 + 1 / (4 * $iccrit)}]]
+        set vt [expr {[dict get $bins $length vgs1] - $veff1}]
+        dict set bins $length VT0 [expr {$type eq "nmos" ? $vt : -$vt}]
+    }
+    return [list $bins $ecrit $theta $dl]
+}
+
+# Return the DL in -40 to 60 nm that makes I0 per square flattest across bins
+# Where the flattest is at an end of the range, no one offset serves, and
+# DL is zero; the bins then carry the change of I0 with length.
+proc icsize::fit_dl {bins} {
+    set best {}
+    set low -40
+    set high 60
+    for {set nm $low} {$nm <= $high} {incr nm} {
+        set dl [expr {$nm * 1e-9}]
+        set logs [lmap {length entry} $bins {expr {log([dict get $entry drawn] * ($length - $dl) / $length)}}]
+        set mean [expr {[tcl::mathop::+ {*}$logs] / [llength $logs]}]
+        set spread [expr {[tcl::mathop::+ {*}[lmap x $logs {expr {($x - $mean) ** 2}}]]}]
+        if {$best eq "" || $spread < [lindex $best 1]} {
+            set best [list $dl $spread $nm]
+        }
+    }
+    if {[lindex $best 2] == $low || [lindex $best 2] == $high} {
+        return 0.0
+    }
+    return [lindex $best 0]
+}
+
+# Fit ECRIT and theta to the strong-inversion fall of gm/ID, IC 3 to 30
+proc icsize::fit_velocity {curves bins UT dl} {
+    set points {}
+    dict for {length curve} $curves {
+        set n0 [dict get $bins $length n0]
+        set i0 [dict get $bins $length I0]
+        set leff [expr {$length - $dl}]
+        # Every fifth point of the 2 mV sweep is enough for the fit
+        set index 0
+        foreach point $curve {
+            lassign $point v drawn measured
+            set ic [expr {$drawn * $length / $leff / $i0}]
+            if {$ic >= 3 && $ic <= 30 && [incr index] % 5 == 0} {
+                lappend points [list $ic $n0 $leff $measured]
+            }
+        }
+    }
+    if {[llength $points] < 10} {
+        error "too few strong-inversion points to fit ECRIT and theta"
+    }
+    set best {}
+    # Coarse grid in log ECRIT and theta, then a finer one around the best
+    set ecrits [lmap k [range 0 30] {expr {1e5 * pow(10, $k * 3.0 / 30)}}]
+    set thetas [lmap k [range 0 25] {expr {$k * 0.08}}]
+    foreach round {coarse fine} {
+        foreach ecrit $ecrits {
+            foreach theta $thetas {
+                set error 0.0
+                foreach point $points {
+                    lassign $point ic n0 leff measured
+                    set model [model_gm_id $ic $n0 $UT $leff $ecrit $theta]
+                    set error [expr {$error + (log($model / $measured)) ** 2}]
+                }
+                if {$best eq "" || $error < [lindex $best 2]} {
+                    set best [list $ecrit $theta $error]
+                }
+            }
+        }
+        lassign $best ecrit theta
+        set ecrits [lmap k [range -10 10] {expr {min(1e8, $ecrit * pow(10, $k * 0.01))}}]
+        set thetas [lmap k [range -10 10] {expr {max(0, $theta + $k * 0.008)}}]
+    }
+    # At the top of the range the data show no velocity-saturation fall,
+    # which is a result; at the bottom the fit has run away.
+    lassign $best ecrit theta error
+    if {$ecrit <= 1.01e5} {
+        error "the ECRIT fit did not converge (ECRIT $ecrit at the bottom of its range)"
+    }
+    return [list $ecrit $theta]
+}
+
+# Return Cox and CGSO of one type from the gate capacitances
+proc icsize::fit_capacitance {type caps dl} {
+    set prefix [expr {$type eq "nmos" ? "n" : "p"}]
+    set per_width {}
+    foreach l {1 2} {
+        set values {}
+        foreach w {2 4} {
+            set name "imag(i(vc$prefix${w}_$l))"
+            if {![dict exists $caps $name]} {
+                error "capacitance output has no column $name"
+            }
+            lappend values [expr {abs([lindex [dict get $caps $name] 0]) / (2 * acos(-1) * 1e6)}]
+        }
+        # Slope in width, so that any fixed edge term drops out
+        dict set per_width $l [expr {([lindex $values 1] - [lindex $values 0]) / 2e-6}]
+    }
+    set cox [expr {([dict get $per_width 2] - [dict get $per_width 1]) / 1e-6}]
+    set overlap [expr {([dict get $per_width 1] - $cox * (1e-6 - $dl)) / 2}]
+    return [list $cox [expr {max(0, $overlap)}]]
+}
+
+# Return gamma, the strong-inversion thermal noise factor, of one type
+# The long device's measured factor gamma n = SID / (4 k T gm) at 100 MHz is
+# taken at its IC, and gamma is the strong-inversion end of icsize's blend
+# (1/2 + gamma IC) / (1 + IC).
+proc icsize::fit_gamma {folder type bin dl UT temp} {
+    variable boltzmann
+    set kelvin [expr {$temp + 273.15}]
+    set tag [expr {$type eq "nmos" ? "n" : "p"}]
+    set current [expr {$type eq "nmos" ? "i(vdnn)" : "i(vdpp)"}]
+    set bias [read_table [file join $folder noise_bias_$tag.dat] 2 3]
+    lassign [lmap value [dict get $bias $current] {expr {abs($value)}}] low id high
+    if {[llength [dict get $bias $current]] != 3} {
+        error "noise bias output has [llength [dict get $bias $current]] points, expected 3"
+    }
+    set gm [expr {abs($high - $low) / 0.002}]
+    set noise [read_table [file join $folder noise_$tag.dat] 2]
+    set sid [expr {[lindex [dict get $noise onoise_spectrum] 0] ** 2}]
+    set n0 [dict get $bin n0]
+    set measured [expr {$sid / (4 * $boltzmann * $kelvin * $n0 * $gm)}]
+    set ic [expr {$id / ([dict get $bin I0] * 5e-6 / (2e-6 - $dl))}]
+    return [expr {($measured * (1 + $ic) - 0.5) / $ic}]
+}
+
+# Return the vectors of an ASCII raw file of one operating point
+proc icsize::read_raw {path} {
+    if {![file readable $path] || [file size $path] == 0} {
+        error "$path: no simulation output"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    set values {}
+    set part ""
+    foreach line $lines {
+        if {[regexp {^Variables:} $line]} {
+            set part variables
+            continue
+        }
+        if {[regexp {^Values:} $line]} {
+            set part values
+            continue
+        }
+        if {$part eq "variables" && [llength $line] >= 3} {
+            lappend names [string tolower [lindex $line 1]]
+        } elseif {$part eq "values" && [llength $line] >= 1} {
+            lappend values [lindex $line end]
+        }
+    }
+    if {![llength $names] || [llength $names] != [llength $values]} {
+        error "$path: [llength $names] variables and [llength $values] values"
+    }
+    set result [dict create]
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            error "$path: '$value' is not a number"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Run a fixed-seed Monte Carlo of diode-connected pairs and return the
+# sigma of their VGS difference for each type, area and IC:
+# a list of {type width length ic ID/gm sigma}
+proc icsize::run_mismatch {folder name process vdd temp fits seed runs areas ics} {
+    variable sweep_width
+    set UT [thermal_voltage $temp]
+    set lines [list "* icsize mismatch pairs" {*}[model_lines $process $temp 1] "Vdd vdd 0 $vdd"]
+    set cases {}
+    foreach type {nmos pmos} {
+        lassign [dict get $fits $type] bins ecrit theta dl
+        foreach area $areas {
+            lassign $area width length
+            set record [dict create temperature $temp $type [dict create bins [lmap {l entry} $bins {
+                dict create L $l I0 [dict get $entry I0] n0 [dict get $entry n0] VT0 [dict get $entry VT0]}]]]
+            set bin [binned $record $type $length]
+            set leff [expr {$length - $dl}]
+            foreach ic $ics {
+                set id [expr {$ic * [dict get $bin I0] * $width / $leff}]
+                set id_gm [expr {1.0 / [model_gm_id $ic [dict get $bin n0] $UT $leff $ecrit $theta]}]
+                set tag [string index $type 0][lsearch $areas $area]i[lsearch $ics $ic]
+                lappend cases [list $type $width $length $ic $id_gm $tag]
+                set w [format %.4gu [expr {$width * 1e6}]]
+                set l [format %.4gu [expr {$length * 1e6}]]
+                for {set k 0} {$k < $runs} {incr k} {
+                    foreach side {a b} {
+                        set node $side${tag}k$k
+                        if {$type eq "nmos"} {
+                            lappend lines "I$node vdd $node $id" "X$node $node $node 0 0 sg13_lv_nmos w=$w l=$l ng=1"
+                        } else {
+                            lappend lines "I$node $node 0 $id" "X$node $node $node vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "set filetype=ascii" "op" "write $name.raw" ".endc" ".end"
+    ngspice $folder $name [join $lines \n] $seed
+    set raw [read_raw [file join $folder $name.raw]]
+    set result {}
+    foreach case $cases {
+        lassign $case type width length ic id_gm tag
+        set differences {}
+        for {set k 0} {$k < $runs} {incr k} {
+            foreach side {a b} {
+                set key "v(${side}${tag}k$k)"
+                if {![dict exists $raw $key]} {
+                    error "$name.raw has no $key"
+                }
+            }
+            lappend differences [expr {[dict get $raw "v(a${tag}k$k)"] - [dict get $raw "v(b${tag}k$k)"]}]
+        }
+        lappend result [list $type $width $length $ic $id_gm [sigma $differences]]
+    }
+    return $result
+}
+
+# Return the sample standard deviation of a list
+proc icsize::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sigma needs two values or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Fit AVT0 and AKP of one type: sigma^2 W L = AVT0^2 + (ID/gm)^2 AKP^2,
+# with the drawn area; return {AVT0 AKP exponent}, where exponent is the
+# fitted area law of sigma at the lowest IC, expected near -1/2
+proc icsize::fit_mismatch {type samples dl} {
+    set xs {}
+    set ys {}
+    set low {}
+    foreach sample $samples {
+        lassign $sample kind width length ic id_gm sigma
+        if {$kind ne $type} continue
+        lappend xs [expr {$id_gm ** 2}]
+        lappend ys [expr {$sigma ** 2 * $width * ($length - $dl)}]
+        if {$ic == [lindex [lindex $samples 0] 3]} {
+            lappend low [list [expr {$width * ($length - $dl)}] $sigma]
+        }
+    }
+    set count [llength $xs]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    set slope [expr {$sxx > 0 ? max(0.0, $sxy / $sxx) : 0.0}]
+    set intercept [expr {$my - $slope * $mx}]
+    if {$intercept <= 0} {
+        set slope 0.0
+        set intercept $my
+    }
+    lassign [lindex $low 0] area0 sigma0
+    lassign [lindex $low end] area1 sigma1
+    set exponent [expr {log($sigma1 / $sigma0) / log($area1 / $area0)}]
+    return [list [expr {sqrt($intercept)}] [expr {sqrt($slope)}] $exponent]
+}
+
+# Extract the record of one corner and write it to tech/sg13g2_lv_CORNER.tcl,
+# or to the folder given. Nothing is written unless every step succeeds and
+# the record loads back.
+proc icsize::extract {corner root {tech ""}} {
+    variable bin_lengths
+    variable mismatch_areas
+    variable mismatch_ic
+    variable mismatch_runs
+    variable extraction_seed
+    set started [clock milliseconds]
+    lassign [corners::get $corner] process vdd temp
+    set folder [file join $root build extract $corner]
+    file delete -force $folder
+    set UT [thermal_voltage $temp]
+
+    puts "icsize: extract $corner: sweeps of mos_$process at $vdd V, $temp C"
+    lassign [run_nominal $folder $process $vdd $temp] sweep caps
+    set fits {}
+    set record [dict create corner $corner temperature $temp]
+    foreach type {nmos pmos} {
+        lassign [fit_type $type $sweep $UT] bins ecrit theta dl
+        dict set fits $type [list $bins $ecrit $theta $dl]
+        lassign [fit_capacitance $type $caps $dl] cox cgso
+        set gamma [fit_gamma $folder $type [dict get $bins 2e-6] $dl $UT $temp]
+        set reference [dict get $bins 0.5e-6]
+        dict set record $type [dict create \
+            I0 [dict get $reference I0] n0 [dict get $reference n0] VT0 [dict get $reference VT0] \
+            AVT0 0 AKP 0 ECRIT $ecrit theta $theta DL $dl Cox $cox CGSO $cgso CGBO 0 gamma $gamma \
+            bins [lmap {length entry} $bins {
+                dict create L $length I0 [dict get $entry I0] n0 [dict get $entry n0] VT0 [dict get $entry VT0]
+            }]]
+    }
+
+    puts "icsize: extract $corner: $mismatch_runs-run Monte Carlo of pairs in mos_${process}_mismatch"
+    set samples [run_mismatch $folder mismatch $process $vdd $temp $fits $extraction_seed \
+                     $mismatch_runs $mismatch_areas $mismatch_ic]
+    set notes {}
+    foreach type {nmos pmos} {
+        lassign [fit_mismatch $type $samples [dict get $record $type DL]] avt akp exponent
+        dict set record $type AVT0 $avt
+        dict set record $type AKP $akp
+        lappend notes [format "%s sigma follows area to the power %.3f between 0.25 and 4 um2" $type $exponent]
+    }
+
+    # Write to a scratch file, load it back, then put it in place
+    if {$tech eq ""} {
+        set tech [file join $root tech]
+    }
+    set target [file join $tech sg13g2_lv_$corner.tcl]
+    set scratch [file join $folder record.tcl]
+    set channel [open $scratch w]
+    puts $channel "# Generated by icsize extract --corner $corner; remade with: bin/icsize extract --corner $corner"
+    puts $channel "# SG13G2 low-voltage devices at $corner (mos_$process, $vdd V, $temp C), SI units."
+    foreach note $notes {
+        puts $channel "# $note"
+    }
+    puts $channel "# CGBO is not measured and is written as zero."
+    puts $channel [format_record $record]
+    close $channel
+    load_record $scratch
+    file mkdir [file dirname $target]
+    file copy -force $scratch $target
+    puts [format "icsize: extract %s: wrote %s in %.1f s" $corner $target \
+              [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $target
+}
+
+# Return a record as text, one key a line
+proc icsize::format_record {record} {
+    set lines [list "corner [dict get $record corner]" "temperature [dict get $record temperature]"]
+    foreach type {nmos pmos} {
+        lappend lines "$type \{"
+        dict for {key value} [dict get $record $type] {
+            if {$key eq "bins"} {
+                lappend lines "    bins \{"
+                foreach bin $value {
+                    lappend lines "        \{[join [lmap {k v} $bin {format "%s %.6g" $k $v}]]\}"
+                }
+                lappend lines "    \}"
+            } else {
+                lappend lines [format "    %s %.6g" $key $value]
+            }
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]
+}
