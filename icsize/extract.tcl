@@ -128,23 +128,36 @@ proc icsize::model_lines {process temp {mismatch 0}} {
     return [list ".lib cornerMOSlv.lib $section" ".temp $temp"]
 }
 
-# Write and run the nominal sweeps: gm/ID against VGS, gate capacitance, noise
-proc icsize::run_nominal {folder process vdd temp} {
-    variable bin_lengths
-    variable sweep_width
-    variable sweep_step
+# Return {lines currents} of nmos and pmos devices swept by one gate source
+# Vg sweeps VGS of the nmos devices and VSG of the pmos ones, at VDS = VDD/2.
+proc icsize::sweep_devices {vdd width lengths} {
     set vds [expr {$vdd / 2}]
-    set lines [list "* icsize extraction sweeps" {*}[model_lines $process $temp]]
-    lappend lines "Vdd vdd 0 $vdd" "Vg g 0 0" "Egp gp 0 vdd g 1"
+    set lines [list "Vdd vdd 0 $vdd" "Vg g 0 0" "Egp gp 0 vdd g 1"]
     set currents {}
-    foreach length $bin_lengths {
+    foreach length $lengths {
         set tag [format %.0f [expr {$length * 1e9}]]
-        set w [format %.4gu [expr {$sweep_width * 1e6}]]
+        set w [format %.4gu [expr {$width * 1e6}]]
         set l [format %.4gu [expr {$length * 1e6}]]
         lappend lines "Vdn$tag dn$tag 0 $vds" "Xn$tag dn$tag g 0 0 sg13_lv_nmos w=$w l=$l ng=1"
         lappend lines "Vdp$tag dp$tag 0 $vds" "Xp$tag dp$tag gp vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
         lappend currents "i(Vdn$tag)" "i(Vdp$tag)"
     }
+    return [list $lines $currents]
+}
+
+# Return the name of the swept current of one type and length
+proc icsize::sweep_current {type length} {
+    set tag [format %.0f [expr {$length * 1e9}]]
+    return [expr {$type eq "nmos" ? "i(vdn$tag)" : "i(vdp$tag)"}]
+}
+
+# Write and run the nominal sweeps: gm/ID against VGS, gate capacitance, noise
+proc icsize::run_nominal {folder process vdd temp} {
+    variable bin_lengths
+    variable sweep_width
+    variable sweep_step
+    lassign [sweep_devices $vdd $sweep_width $bin_lengths] devices currents
+    set lines [list "* icsize extraction sweeps" {*}[model_lines $process $temp] {*}$devices]
 
     # Gate capacitance in strong inversion at VDS = 0, two widths and two lengths
     set caps {}
@@ -253,8 +266,7 @@ proc icsize::fit_type {type columns UT} {
     set vgs [dict get $columns v-sweep]
     set curves {}
     foreach length $bin_lengths {
-        set tag [format %.0f [expr {$length * 1e9}]]
-        set name [expr {$type eq "nmos" ? "i(vdn$tag)" : "i(vdp$tag)"}]
+        set name [sweep_current $type $length]
         if {![dict exists $columns $name]} {
             error "sweep output has no column $name"
         }

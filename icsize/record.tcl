@@ -20,6 +20,24 @@ namespace eval icsize {
     variable top_keys {corner temperature nmos pmos}
 }
 
+# Return the dictionary of a file whose comment lines start with #
+proc icsize::read_dict {path} {
+    if {![file readable $path]} {
+        error "$path: not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set body [join [lmap line [split $text \n] {
+        if {[regexp {^\s*#} $line]} continue
+        set line
+    }] \n]
+    if {[catch {dict size $body}]} {
+        error "$path: not a dictionary of keys and values"
+    }
+    return $body
+}
+
 # Return a record read from a file, failing with the file and the key at fault
 proc icsize::load_record {path} {
     variable ranges
@@ -28,18 +46,7 @@ proc icsize::load_record {path} {
     if {![file readable $path]} {
         error "$path: technology record not found"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    # Drop comment lines, then read the rest as one dictionary
-    set body [join [lmap line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
-    if {[catch {dict size $body}]} {
-        error "$path: not a dictionary of keys and values"
-    }
+    set body [read_dict $path]
     foreach key $top_keys {
         if {![dict exists $body $key]} {
             error "$path: key $key is missing"

@@ -1,18 +1,12 @@
 # Comparison of icsize predictions with ngspice
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval invariant {}
 
 # Return the relative error of a prediction against a simulation
 proc invariant::error_of {predicted simulated} {
-    foreach value [list $predicted $simulated] {
-        if {![string is double -strict $value]} {
-            error "invariant: '$value' is not a number"
-        }
-    }
-    if {$simulated == 0} {
-        error "invariant: the simulated value is zero"
-    }
-    return [expr {($predicted - $simulated) / double($simulated)}]
+    return [figures::relative $predicted $simulated]
 }
 
 # Return {index error} of the largest error magnitude in a list of

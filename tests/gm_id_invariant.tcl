@@ -21,18 +21,8 @@ set ics {0.1 0.2 0.5 1 2 5 10}
 set folder [file join $root build invariants]
 
 proc sweep_deck {process vdd temp width lengths} {
-    set vds [expr {$vdd / 2}]
-    set lines [list "* gm/ID invariant sweeps" {*}[icsize::model_lines $process $temp] \
-                   "Vdd vdd 0 $vdd" "Vg g 0 0" "Egp gp 0 vdd g 1"]
-    set currents {}
-    foreach length $lengths {
-        set tag [format %.0f [expr {$length * 1e9}]]
-        set w [format %.4gu [expr {$width * 1e6}]]
-        set l [format %.4gu [expr {$length * 1e6}]]
-        lappend lines "Vdn$tag dn$tag 0 $vds" "Xn$tag dn$tag g 0 0 sg13_lv_nmos w=$w l=$l ng=1"
-        lappend lines "Vdp$tag dp$tag 0 $vds" "Xp$tag dp$tag gp vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
-        lappend currents "i(Vdn$tag)" "i(Vdp$tag)"
-    }
+    lassign [icsize::sweep_devices $vdd $width $lengths] devices currents
+    set lines [list "* gm/ID invariant sweeps" {*}[icsize::model_lines $process $temp] {*}$devices]
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend lines "dc Vg 0 $vdd 0.002" "wrdata sweep.dat [join $currents]" ".endc" ".end"
     return [list [join $lines \n] [expr {1 + [llength $currents]}]]
@@ -56,8 +46,7 @@ proc run {root folder limit width lengths ics} {
         set data [open [file join $folder gm_id_$corner.dat] w]
         foreach type {nmos pmos} {
             foreach length $lengths {
-                set tag [format %.0f [expr {$length * 1e9}]]
-                set name [expr {$type eq "nmos" ? "i(vdn$tag)" : "i(vdp$tag)"}]
+                set name [icsize::sweep_current $type $length]
                 set points [lmap v $vgs i [dict get $sweep $name] {list $v $i}]
                 set leff [expr {$length - [dict get $record $type DL]}]
                 set i0 [dict get [icsize::binned $record $type $length] I0]

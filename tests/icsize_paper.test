@@ -18,13 +18,7 @@ set pending_list [file join $root signoff pending]
 
 proc fixture {name} {
     global root
-    set channel [open [file join $root tests fixtures $name]]
-    set text [join [lmap line [split [read $channel] \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
-    close $channel
-    return $text
+    return [icsize::read_dict [file join $root tests fixtures $name]]
 }
 
 # Return half of the last printed digit of a number as printed

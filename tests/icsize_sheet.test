@@ -14,12 +14,7 @@ package require icsize
 source [file join $root scripts pending.tcl]
 set pending_list [file join $root signoff pending]
 
-set channel [open [file join $root tests fixtures binkley2007_fig13.tcl]]
-set predictions [join [lmap line [split [read $channel] \n] {
-    if {[regexp {^\s*#} $line]} continue
-    set line
-}] \n]
-close $channel
+set predictions [icsize::read_dict [file join $root tests fixtures binkley2007_fig13.tcl]]
 
 proc half_digit {printed} {
     if {[regexp {\.(\d+)$} $printed -> decimals]} {
@@ -55,12 +50,7 @@ foreach {figure key scale} {GM GM_uS 1e-6 RNP3 RNP3 1 RNP5 RNP5 1 SVIN_thermal S
 test ota-params {the sheet writes W, L and fingers of every device} -body {
     set out [makeDirectory icsize_sheet_params]
     exec tclsh [file join $root bin icsize] sheet [file join $root sheets binkley_ota_dc.tcl] --out $out
-    set channel [open [file join $out binkley_ota_dc.tcl]]
-    set text [join [lmap line [split [read $channel] \n] {
-        if {[regexp {^\s*#} $line]} continue
-        set line
-    }] \n]
-    close $channel
+    set text [icsize::read_dict [file join $out binkley_ota_dc.tcl]]
     list [dict keys $text] [dict get $text M1 fingers] [format %.1f [expr {[dict get $text M1 W] * 1e6}]]
 } -result {{M1 M3 M5 M7 M9} 71 352.2}
 

@@ -52,7 +52,7 @@ test worst-5 {a garbled simulated value fails} -body {
 
 test worst-6 {a zero simulated value fails} -body {
     invariant::worst {{1.0 0}}
-} -returnCodes error -result {invariant: the simulated value is zero}
+} -returnCodes error -result {figures: the reference is zero}
 
 test at_current-1 {gm/ID of an exponential sweep is its slope} -body {
     set sweep [lmap k {0 1 2 3 4 5 6 7 8 9} {list [expr {$k * 0.01}] [expr {1e-9 * exp(20 * $k * 0.01)}]}]
