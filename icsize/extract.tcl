@@ -552,12 +552,16 @@ proc icsize::fit_mismatch {type samples dl} {
     set xs {}
     set ys {}
     set low {}
+    set lowest [tcl::mathfunc::min {*}[lmap sample $samples {
+        if {[lindex $sample 0] ne $type} continue
+        lindex $sample 3
+    }]]
     foreach sample $samples {
         lassign $sample kind width length ic id_gm sigma
         if {$kind ne $type} continue
         lappend xs [expr {$id_gm ** 2}]
         lappend ys [expr {$sigma ** 2 * $width * ($length - $dl)}]
-        if {$ic == [lindex [lindex $samples 0] 3]} {
+        if {$ic == $lowest} {
             lappend low [list [expr {$width * ($length - $dl)}] $sigma]
         }
     }

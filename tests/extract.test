@@ -62,6 +62,43 @@ test fit-2 {a velocity fit that runs to the bottom of its range fails} -body {
     icsize::fit_velocity [dict create 1e-6 $curve] [dict create 1e-6 {n0 1.3 I0 1e-7}] 0.0259 0
 } -returnCodes error -match glob -result {the ECRIT fit did not converge*}
 
+test sigma-1 {sigma is the sample standard deviation} -body {
+    format %.6f [icsize::sigma {1.0 2.0 3.0 4.0}]
+} -result 1.290994
+
+test sigma-2 {sigma of one value fails} -body {
+    icsize::sigma {1.0}
+} -returnCodes error -result {sigma needs two values or more}
+
+test mismatch-1 {the mismatch fit gives back AVT0 and AKP of exact samples} -body {
+    set samples {}
+    foreach area {{0.5e-6 0.5e-6} {2e-6 2e-6}} {
+        lassign $area w l
+        foreach ic {1 10} id_gm {0.05 0.2} {
+            set sigma [expr {sqrt((5e-9 ** 2 + ($id_gm * 1e-8) ** 2) / ($w * $l))}]
+            lappend samples [list nmos $w $l $ic $id_gm $sigma]
+        }
+    }
+    lassign [icsize::fit_mismatch nmos $samples 0] avt akp exponent
+    list [format %.4f [expr {$avt * 1e9}]] [format %.4f [expr {$akp * 1e8}]] [format %.3f $exponent]
+} -result {5.0000 1.0000 -0.500}
+
+test dl-1 {DL flattens I0 per square where one offset serves} -body {
+    set bins {}
+    foreach length {0.13e-6 0.5e-6 2e-6} {
+        dict set bins $length drawn [expr {7e-7 * $length / ($length - 30e-9)}]
+    }
+    format %.0f [expr {[icsize::fit_dl $bins] * 1e9}]
+} -result 30
+
+test dl-2 {DL is zero where no offset in range serves} -body {
+    set bins {}
+    foreach length {0.13e-6 0.5e-6 2e-6} {
+        dict set bins $length drawn [expr {7e-7 * $length / ($length - 100e-9)}]
+    }
+    icsize::fit_dl $bins
+} -result 0.0
+
 test extract-1 {a failed extraction writes nothing over a good record} -body {
     set tech [file join $folder tech]
     file mkdir $tech
