@@ -56,18 +56,18 @@ figures: $(GDS)
 test: unit signoff checks
 
 # Each step prints the time it took
-TIMED = start=$$(date +%s); $(1) || exit 1; echo "make: $@ took $$(( $$(date +%s) - start )) s"
+TIMED = start=$$(date +%s); $(2) || exit 1; echo "make: $(1) took $$(( $$(date +%s) - start )) s"
 
 unit:
-	@$(call TIMED,tclsh tests/all.tcl)
+	@$(call TIMED,unit tests,tclsh tests/all.tcl)
 
 signoff: layout netlist
-	@$(call TIMED,signoff run $(CONFIG) -j $(JOBS))
+	@$(call TIMED,signoff,signoff run $(CONFIG) -j $(JOBS))
 
 checks: signoff
-	@$(call TIMED,tclsh tests/read_current_check.tcl build/signoff/read_path/spec/values.csv)
-	@$(call TIMED,tclsh tests/gm_id_invariant.tcl)
-	@$(call TIMED,tclsh tests/offset_invariant.tcl)
+	@$(call TIMED,read-current check,tclsh tests/read_current_check.tcl build/signoff/read_path/spec/values.csv)
+	@$(call TIMED,gm/ID invariant,tclsh tests/gm_id_invariant.tcl)
+	@$(call TIMED,offset invariant,tclsh tests/offset_invariant.tcl)
 
 clean:
 	rm -rf build
