@@ -59,6 +59,13 @@ proc icsize::gm_id {n UT ic} {
     return [expr {1.0 / ($n * $UT * sqrt($ic + 0.5 * sqrt($ic) + 1))}]
 }
 
+# Return ICcrit, where gm/ID turns from square law to velocity saturation,
+# with (L ECRIT)' = L ECRIT || 1/theta
+proc icsize::iccrit {n UT leff ecrit theta} {
+    set lecrit [expr {1.0 / (1.0 / ($leff * $ecrit) + $theta)}]
+    return [expr {pow($lecrit / (4 * $n * $UT), 2)}]
+}
+
 # Return the intrinsic capacitance shares Cgsi/CGOX and Cgbi/CGOX
 # Continuous between the limits of Table 5: Cgsi/CGOX from 0 in weak to
 # 2/3 in strong inversion, Cgbi/CGOX from (n-1)/n to (n-1)/3n, with the
@@ -109,10 +116,7 @@ proc icsize::evaluate {record row {snap 1}} {
     set ic $built
 
     # Velocity saturation and vertical field mobility reduction
-    set ecrit [dict get $parameters ECRIT]
-    set theta [dict get $parameters theta]
-    set lecrit [expr {1.0 / (1.0 / ($Leff * $ecrit) + $theta)}]
-    set iccrit [expr {pow($lecrit / (4 * $n * $UT), 2)}]
+    set iccrit [iccrit $n $UT $Leff [dict get $parameters ECRIT] [dict get $parameters theta]]
     set ic_veff [expr {$ic * (1 + $ic / (4 * $iccrit))}]
     set ic_gm [expr {$ic * (1 + $ic / $iccrit)}]
 

@@ -254,8 +254,7 @@ proc icsize::peak_index {curve} {
 
 # Return the model's gm/ID at an IC for a length, n, and velocity terms
 proc icsize::model_gm_id {ic n UT leff ecrit theta} {
-    set lecrit [expr {1.0 / (1.0 / ($leff * $ecrit) + $theta)}]
-    set iccrit [expr {pow($lecrit / (4 * $n * $UT), 2)}]
+    set iccrit [iccrit $n $UT $leff $ecrit $theta]
     return [gm_id $n $UT [expr {$ic * (1 + $ic / $iccrit)}]]
 }
 
@@ -274,7 +273,7 @@ proc icsize::fit_type {type columns UT} {
         dict set curves $length [gm_id_curve $vgs [dict get $columns $name] $sweep_width $length]
     }
 
-    # n0 from the weak-inversion peak, and the IC = 1 point without velocity terms
+    # n0 from the weak-inversion peak
     set bins {}
     foreach length $bin_lengths {
         set curve [dict get $curves $length]
@@ -286,12 +285,12 @@ proc icsize::fit_type {type columns UT} {
         dict set bins $length n0 $n0
     }
 
-    # Velocity terms and DL, then I0 and VT0 with them, iterated twice
+    # The IC = 1 point, DL, I0 and the velocity terms, in three passes,
+    # each finding the IC = 1 point with the last pass's velocity terms
     set ecrit 1e7
     set theta 0.0
     set dl 0.0
     foreach pass {1 2 3} {
-        set per_square {}
         foreach length $bin_lengths {
             set n0 [dict get $bins $length n0]
             set leff [expr {$length - $dl}]
@@ -308,9 +307,7 @@ proc icsize::fit_type {type columns UT} {
     }
     foreach length $bin_lengths {
         set n0 [dict get $bins $length n0]
-        set leff [expr {$length - $dl}]
-        set lecrit [expr {1.0 / (1.0 / ($leff * $ecrit) + $theta)}]
-        set iccrit [expr {pow($lecrit / (4 * $n0 * $UT), 2)}]
+        set iccrit [iccrit $n0 $UT [expr {$length - $dl}] $ecrit $theta]
         set veff1 [veff $n0 $UT [expr {1 + 1 / (4 * $iccrit)}]]
         set vt [expr {[dict get $bins $length vgs1] - $veff1}]
         dict set bins $length VT0 [expr {$type eq "nmos" ? $vt : -$vt}]
@@ -475,58 +472,41 @@ proc icsize::read_raw {path} {
 }
 
 # Run a fixed-seed Monte Carlo of diode-connected pairs and return the
-# sigma of their VGS difference for each type, area and IC:
-# a list of {type width length ic ID/gm sigma}
-proc icsize::run_mismatch {folder name process vdd temp fits seed runs areas ics} {
-    variable sweep_width
-    set UT [thermal_voltage $temp]
+# sigma of their VGS difference, one for each case {type width length ID}
+proc icsize::run_mismatch {folder name process vdd temp seed runs cases} {
     set lines [list "* icsize mismatch pairs" {*}[model_lines $process $temp 1] "Vdd vdd 0 $vdd"]
-    set cases {}
-    foreach type {nmos pmos} {
-        lassign [dict get $fits $type] bins ecrit theta dl
-        foreach area $areas {
-            lassign $area width length
-            set record [dict create temperature $temp $type [dict create bins [lmap {l entry} $bins {
-                dict create L $l I0 [dict get $entry I0] n0 [dict get $entry n0] VT0 [dict get $entry VT0]}]]]
-            set bin [binned $record $type $length]
-            set leff [expr {$length - $dl}]
-            foreach ic $ics {
-                set id [expr {$ic * [dict get $bin I0] * $width / $leff}]
-                set id_gm [expr {1.0 / [model_gm_id $ic [dict get $bin n0] $UT $leff $ecrit $theta]}]
-                set tag [string index $type 0][lsearch $areas $area]i[lsearch $ics $ic]
-                lappend cases [list $type $width $length $ic $id_gm $tag]
-                set w [format %.4gu [expr {$width * 1e6}]]
-                set l [format %.4gu [expr {$length * 1e6}]]
-                for {set k 0} {$k < $runs} {incr k} {
-                    foreach side {a b} {
-                        set node $side${tag}k$k
-                        if {$type eq "nmos"} {
-                            lappend lines "I$node vdd $node $id" "X$node $node $node 0 0 sg13_lv_nmos w=$w l=$l ng=1"
-                        } else {
-                            lappend lines "I$node $node 0 $id" "X$node $node $node vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
-                        }
-                    }
+    set index 0
+    foreach case $cases {
+        lassign $case type width length id
+        set w [format %.4gu [expr {$width * 1e6}]]
+        set l [format %.4gu [expr {$length * 1e6}]]
+        for {set k 0} {$k < $runs} {incr k} {
+            foreach side {a b} {
+                set node ${side}c${index}k$k
+                if {$type eq "nmos"} {
+                    lappend lines "I$node vdd $node $id" "X$node $node $node 0 0 sg13_lv_nmos w=$w l=$l ng=1"
+                } else {
+                    lappend lines "I$node $node 0 $id" "X$node $node $node vdd vdd sg13_lv_pmos w=$w l=$l ng=1"
                 }
             }
         }
+        incr index
     }
     lappend lines ".control" "set num_threads=1" "set filetype=ascii" "op" "write $name.raw" ".endc" ".end"
     ngspice $folder $name [join $lines \n] $seed
     set raw [read_raw [file join $folder $name.raw]]
     set result {}
-    foreach case $cases {
-        lassign $case type width length ic id_gm tag
+    for {set index 0} {$index < [llength $cases]} {incr index} {
         set differences {}
         for {set k 0} {$k < $runs} {incr k} {
             foreach side {a b} {
-                set key "v(${side}${tag}k$k)"
-                if {![dict exists $raw $key]} {
-                    error "$name.raw has no $key"
+                if {![dict exists $raw "v(${side}c${index}k$k)"]} {
+                    error "$name.raw has no v(${side}c${index}k$k)"
                 }
             }
-            lappend differences [expr {[dict get $raw "v(a${tag}k$k)"] - [dict get $raw "v(b${tag}k$k)"]}]
+            lappend differences [expr {[dict get $raw "v(ac${index}k$k)"] - [dict get $raw "v(bc${index}k$k)"]}]
         }
-        lappend result [list $type $width $length $ic $id_gm [sigma $differences]]
+        lappend result [sigma $differences]
     }
     return $result
 }
@@ -603,11 +583,9 @@ proc icsize::extract {corner root {tech ""}} {
 
     puts "icsize: extract $corner: sweeps of mos_$process at $vdd V, $temp C"
     lassign [run_nominal $folder $process $vdd $temp] sweep caps
-    set fits {}
     set record [dict create corner $corner temperature $temp]
     foreach type {nmos pmos} {
         lassign [fit_type $type $sweep $UT] bins ecrit theta dl
-        dict set fits $type [list $bins $ecrit $theta $dl]
         lassign [fit_capacitance $type $caps $dl] cox cgso
         set gamma [fit_gamma $folder $type [dict get $bins 2e-6] $dl $UT $temp]
         set reference [dict get $bins 0.5e-6]
@@ -620,8 +598,24 @@ proc icsize::extract {corner root {tech ""}} {
     }
 
     puts "icsize: extract $corner: $mismatch_runs-run Monte Carlo of pairs in mos_${process}_mismatch"
-    set samples [run_mismatch $folder mismatch $process $vdd $temp $fits $extraction_seed \
-                     $mismatch_runs $mismatch_areas $mismatch_ic]
+    set cases {}
+    set samples {}
+    foreach type {nmos pmos} {
+        set parameters [dict get $record $type]
+        foreach area $mismatch_areas {
+            lassign $area width length
+            set bin [binned $record $type $length]
+            set leff [expr {$length - [dict get $parameters DL]}]
+            foreach ic $mismatch_ic {
+                set id_gm [expr {1.0 / [model_gm_id $ic [dict get $bin n0] $UT $leff \
+                                            [dict get $parameters ECRIT] [dict get $parameters theta]]}]
+                lappend cases [list $type $width $length [expr {$ic * [dict get $bin I0] * $width / $leff}]]
+                lappend samples [list $type $width $length $ic $id_gm]
+            }
+        }
+    }
+    set sigmas [run_mismatch $folder mismatch $process $vdd $temp $extraction_seed $mismatch_runs $cases]
+    set samples [lmap sample $samples sigma $sigmas {linsert $sample end $sigma}]
     set notes {}
     foreach type {nmos pmos} {
         lassign [fit_mismatch $type $samples [dict get $record $type DL]] avt akp exponent

@@ -25,23 +25,22 @@ proc run {root limit seed ic runs areas} {
     lassign [corners::get tt] process vdd temp
     set record [icsize::load_record [file join $root tech sg13g2_lv_tt.tcl]]
 
-    # Fits in the form the Monte Carlo runner takes
-    set fits {}
+    # One pair case a type and area, biased at the same IC
+    set cases {}
     foreach type {nmos pmos} {
-        set bins {}
-        foreach bin [dict get $record $type bins] {
-            dict set bins [dict get $bin L] $bin
+        foreach area $areas {
+            lassign $area width length
+            set leff [expr {$length - [dict get $record $type DL]}]
+            set id [expr {$ic * [dict get [icsize::binned $record $type $length] I0] * $width / $leff}]
+            lappend cases [list $type $width $length $id]
         }
-        dict set fits $type [list $bins [dict get $record $type ECRIT] [dict get $record $type theta] [dict get $record $type DL]]
     }
     puts "offset invariant: $runs-run Monte Carlo at tt, seed $seed, IC $ic"
-    set samples [icsize::run_mismatch [file join $root build invariants offset] offset $process $vdd $temp \
-                     $fits $seed $runs $areas [list $ic]]
+    set sigmas [icsize::run_mismatch [file join $root build invariants offset] offset $process $vdd $temp \
+                    $seed $runs $cases]
     set failures 0
-    foreach sample $samples {
-        lassign $sample type width length level id_gm sigma
-        set leff [expr {$length - [dict get $record $type DL]}]
-        set id [expr {$ic * [dict get [icsize::binned $record $type $length] I0] * $width / $leff}]
+    foreach case $cases sigma $sigmas {
+        lassign $case type width length id
         set device [icsize::evaluate $record [list P $type $id $ic $length] 0]
         set predicted [dict get $device dVGS]
         set error [invariant::error_of $predicted $sigma]
@@ -54,7 +53,7 @@ proc run {root limit seed ic runs areas} {
         puts [format "  %-5s %4s um2  icsize %6.3f mV, Monte Carlo %6.3f mV, %+6.1f%%  %s" $type $area \
                   [expr {1000 * $predicted}] [expr {1000 * $sigma}] [expr {100 * $error}] $verdict]
     }
-    puts [format "offset invariant: %d cases, %d failed, %.1f s" [llength $samples] $failures \
+    puts [format "offset invariant: %d cases, %d failed, %.1f s" [llength $cases] $failures \
               [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $failures
 }
