@@ -63,7 +63,8 @@ if {$held_off ne "" || $active ne ""} {
 }
 set block [read_text [file join $root cells read_path.spice]]
 if {$bypass} {
-    # One inverter keeps the polarity of start_delay
+    # One inverter keeps the polarity of start_delay, and the bench's
+    # probe COPYDET sits on its output
     set count [regsub {XSTART WLGB WLD VDD VSS start_delay} $block {XSTART WLGB WLD VDD VSS start_bypass} block]
     if {$count != 1} {
         error "read_run: no start_delay instance in the read path"
@@ -72,6 +73,7 @@ if {$bypass} {
         ".subckt start_bypass IN OUT VDD VSS"
         "XP OUT IN VDD VDD sg13_lv_pmos w=4.16u l=0.13u ng=1"
         "XN OUT IN VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1"
+        "VCOPY OUT COPYDET 0"
         ".ends start_bypass"
     } \n] \n
 }
