@@ -96,36 +96,6 @@ First review
        The OTA comparison in ``make test`` (``tclsh scripts/ota_compare.tcl``)
        took 18.3 s. The CI budget table below gives what was timed.
 
-CI budget
----------
-
-These are the times that ``.ci/run`` printed on clean clones of main. The
-whole run with the read rows in has not been timed on 2 cores. It took
-34 minutes on 6 cores, so on 2 cores it likely passes the 60-minute
-limit, and ``ci:two_core_budget`` in ``signoff/pending`` lists it.
-
-==============================================  ==========  ==========  ==============
-Run                                             Cores       Step        Time
-==============================================  ==========  ==========  ==============
-issues 8 to 10, before the read rows            8           whole run   8 min 2 s, 29 min
-                                                                        22 s of CPU
-issues 8 to 10, before the read rows            2           unit tests  117 s
-issues 8 to 10, before the read rows            2           signoff     474 s, then
-                                                            spec        stopped during
-                                                                        the faults
-with the read rows of issue 11                  6           unit tests  175 s
-with the read rows of issue 11                  6           signoff     681 s
-                                                            spec
-with the read rows of issue 11                  6           signoff     1154 s
-                                                            faults
-with the read rows of issue 11                  6           whole run   34 min
-==============================================  ==========  ==========  ==============
-
-The read bench takes 2.50 s of one core a simulated ns at tt, and 913 s
-of one core for its five corners. The ``replica_load_cut`` fault runs it
-again at five corners on one core. The offset rows and the widened-pair
-fault each run 150 samples of the offset bench, about 1.6 s of one core a
-sample (``doc/sense_amp.rst``).
    * - 7
      - A layout fault could void the read bench, because only ports were
        labelled in the top cell.
@@ -329,3 +299,34 @@ write at sf_cold with the trial cell              flips in 91 ps
 clock to DOUT at ss_hot                           about 1.0 to 1.2 ns by a rough sum
 worst-corner picker with min and max swapped      caught by its own unit test
 ================================================  =============================================
+
+CI budget
+---------
+
+These are the times that ``.ci/run`` printed on clean clones of main. The
+whole run with the read rows in has not been timed on 2 cores. It took
+34 minutes on 6 cores, so on 2 cores it likely passes the 60-minute
+limit, and ``ci:two_core_budget`` in ``signoff/pending`` lists it.
+
+==============================================  ==========  ==========  ==============
+Run                                             Cores       Step        Time
+==============================================  ==========  ==========  ==============
+issues 8 to 10, before the read rows            8           whole run   8 min 2 s, 29 min
+                                                                        22 s of CPU
+issues 8 to 10, before the read rows            2           unit tests  117 s
+issues 8 to 10, before the read rows            2           signoff     474 s, then
+                                                            spec        stopped during
+                                                                        the faults
+with the read rows of issue 11                  6           unit tests  175 s
+with the read rows of issue 11                  6           signoff     681 s
+                                                            spec
+with the read rows of issue 11                  6           signoff     1154 s
+                                                            faults
+with the read rows of issue 11                  6           whole run   34 min
+==============================================  ==========  ==========  ==============
+
+The read bench takes 2.50 s of one core a simulated ns at tt, and 913 s
+of one core for its five corners. The ``replica_load_cut`` fault runs it
+again at five corners on one core. The offset rows and the widened-pair
+fault each run 150 samples of the offset bench, about 1.6 s of one core a
+sample (``doc/sense_amp.rst``).
