@@ -1,6 +1,6 @@
 # Swing budget of the read path
 
-# Usage: tclsh scripts/swing_budget.tcl ?--held-off N?
+# Usage: tclsh scripts/swing_budget.tcl ?--held-off N? ?--extracted-input?
 # Prints the plan's budget at the five corners,
 #   dV = (V_trip / k) (C_RBL / C_BL) + I_cell (t_chain - t_start) / C_BL,
 # with every term, and the swing of the replica_load_cut fault. V_trip and
@@ -23,6 +23,11 @@ namespace eval swing {
     # rows of the sense amplifier's schematic at each corner
     variable sa_input_ff {tt 8.42 ss_hot 11.24 ff_cold 6.98 sf_cold 7.76 fs_hot 10.17}
     variable sa_input_range {6.98 11.24}
+
+    # The same rows on the extracted sense amplifier, INP, which carry
+    # 9.2 fF of the cell's input wiring beside the gate
+    variable sa_input_extracted_ff {tt 20.9 ss_hot 27.9 ff_cold 17.4 sf_cold 19.6 fs_hot 23.9}
+    variable sa_input_extracted_range {17.4 27.9}
 
     # Estimate until the periphery is extracted
     # The periphery is precharge, equalise, the column's read and write pass
@@ -340,16 +345,39 @@ proc swing::report {rows} {
     return [expr {$verdict ne "pass"}]
 }
 
+# Take the extracted sense amplifier's input in place of the schematic's
+proc swing::use_extracted_input {} {
+    variable sa_input_ff
+    variable sa_input_range
+    variable sa_input_extracted_ff
+    variable sa_input_extracted_range
+    set sa_input_ff $sa_input_extracted_ff
+    set sa_input_range $sa_input_extracted_range
+}
+
 proc swing::main {root arguments} {
     variable held_off
-    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "--held-off"} {
-        set count [lindex $arguments 1]
-        if {![string is integer -strict $count] || $count < 0} {
-            error "swing: --held-off takes a whole number, not '$count'"
+    set usage "usage: tclsh scripts/swing_budget.tcl ?--held-off N? ?--extracted-input?"
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        switch -- [lindex $arguments $index] {
+            --held-off {
+                if {[incr index] >= [llength $arguments]} {
+                    error $usage
+                }
+                set count [lindex $arguments $index]
+                if {![string is integer -strict $count] || $count < 0} {
+                    error "swing: --held-off takes a whole number, not '$count'"
+                }
+                set held_off $count
+            }
+            --extracted-input {
+                puts "swing: the sense-amplifier input of the extracted cell"
+                swing::use_extracted_input
+            }
+            default {
+                error $usage
+            }
         }
-        set held_off $count
-    } elseif {[llength $arguments]} {
-        error "usage: tclsh scripts/swing_budget.tcl ?--held-off N?"
     }
     swing::size_detector $root
     set detectors [dict create]

@@ -68,6 +68,25 @@ test swing-8 {garbled or missing inputs fail} -body {
         [catch {swing::bitline_ff 18.8 -1 11}]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test swing-7a {the extracted input raises C_BL by its figure at each corner} -body {
+    set detectors {}
+    foreach corner [corners::names] {
+        dict set detectors $corner {trip_mv 500 input_ff 3.4}
+    }
+    set schematic [swing::budget $detectors]
+    swing::use_extracted_input
+    set extracted [swing::budget $detectors]
+    set swing::sa_input_ff {tt 8.42 ss_hot 11.24 ff_cold 6.98 sf_cold 7.76 fs_hot 10.17}
+    set swing::sa_input_range {6.98 11.24}
+    lmap corner {tt ss_hot} {
+        format %.2f [expr {[dict get $extracted $corner bitline_ff] - [dict get $schematic $corner bitline_ff]}]
+    }
+} -result {12.48 16.66}
+
+test swing-7b {a bad option or a missing count fails} -body {
+    list [catch {swing::main $root {--held-off}} message] $message [catch {swing::main $root {--extracted}}]
+} -result {1 {usage: tclsh scripts/swing_budget.tcl ?--held-off N? ?--extracted-input?} 1}
+
 test swing-8a {a missing detector cell fails} -body {
     catch {swing::detector $root tt [file join $folder none.spice] [file join $folder none run]} message
     set message
