@@ -277,6 +277,29 @@ parts.
        the schematic they read 7.0 to 11.2 fF. On the extracted cell they
        read 17.4 to 27.9 fF, because the inputs' wiring adds 9.2 fF. The
        replica count follows in the read path's issue.
+   * - 9
+     - The shielded column edge widens the cell and raises C_BL. The cell
+       grows from 3.42 to about 3.72 um, four columns from 13.68 to 14.88
+       um, and the selected bitline to about 40 to 43 fF, which lowers the
+       least swing to about 77 mV if nothing else moves and changes the
+       replica-cut fault's swing.
+     - moves the sense amplifier's pitch and the swing budget
+     - The shielded cell was drawn and extracted first (row 1), 3.72 um
+       wide, and the sense amplifier is drawn 14.88 um wide. The swing
+       budget takes the extracted column, 18.6 to 19.0 fF, and counts 27
+       held-off cells beside the 4 active ones. With the schematic
+       amplifier's input C_BL is 36.6 to 41.2 fF, and with the extracted
+       amplifier's input 47.0 to 57.9 fF. The replica cells carry the
+       array's edge lines.
+     - ``tclsh scripts/swing_budget.tcl`` gives 115.9 to 152.1 mV, and
+       with ``--extracted-input`` 82.5 to 118.4 mV, below the plan's 90
+       mV at ss_hot, where 36 held-off cells would match C_BL at tt. The
+       read bench on the schematic ``read_path`` gives 127.0 to 181.7 mV at
+       the five corners (runs ``build/merged/CORNER`` of
+       ``scripts/read_run.tcl``), and the ``replica_load_cut`` fault's copy
+       8.7 to 38.4 mV in signoff's faults run. The read path's layout is not
+       drawn yet (``cell:read_path``), and its extraction will set the
+       held-off count.
 
 Checked and held
 ----------------

@@ -104,6 +104,23 @@ corner it runs from 129.2 to 152.1 mV, and at 11.24 fF from 115.9 to 136.2
 mV. The held-off count that brings C_RBL nearest to C_BL at tt is now 25.
 The replica keeps 27, whose C_RBL lies 0 to 10% above C_BL.
 
+The sense amplifier's extracted input is larger, 17.4 to 27.9 fF (Sense
+amplifier, Extracted figures), because the cell's input wiring adds 9.2
+fF to the gate. Run
+
+::
+
+    tclsh scripts/swing_budget.tcl --extracted-input
+
+to take it in place of the schematic's. C_BL is then 47.0 to 57.9 fF, and
+the swing runs from 82.5 mV at ss_hot to 118.4 mV at ff_cold. That stays
+above the 60 mV row but misses the plan's 90 mV at ss_hot. The held-off
+count that matches C_BL at tt rises to 36, more than two columns of 16
+rows hold beside the 4 active cells. The fault gives 31.9 to 46.3 mV with
+the held-off cells cut to k + 2 and 22.2 to 32.6 mV with 6 cells in all.
+The read path's layout, in the next issue, sets the count from its own
+extraction.
+
 The read bench on the schematic gives 128.8 to 182.1 mV (Read path,
 Results). Its least swing lies above the budget by 16.1 mV at tt, 37.3 mV
 at ss_hot and 30.1 mV at fs_hot, and within 4 mV of it at ff_cold and
