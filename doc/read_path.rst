@@ -199,125 +199,123 @@ of the studies.
 Results
 -------
 
-The tables give the figures of the schematic read path, with the replica
-wordline loaded and the periphery from the sheet as above, and the
-sense amplifier of issue 10 as it stood on this branch before issue 10 was
-finished, with a latch of M3 4.01/1 um and M5 4.00/0.25 um. Each corner is one run of
-``tclsh scripts/read_run.tcl CORNER build/final/CORNER``, one ngspice job
+The tables give the figures of the schematic read path with the sense
+amplifier of issue 10 as it was signed off, M3 and M4 of 12/0.5 um in four
+fingers and M5 and M6 of 8.04/0.25 um in two, the replica wordline loaded
+and the periphery from the sheet as above. Each corner is one run of
+``tclsh scripts/read_run.tcl CORNER build/merged/CORNER``, one ngspice job
 with one thread. Every figure is the range over the nine reads and the four
 bits, and ``clk_to_q_ns`` is the worst of reads 2 to 9.
 
-tt, run ``build/final/tt``.
+tt, run ``build/merged/tt``.
 
 ==================  ==============
 Figure              Value
 ==================  ==============
-bl_swing_mv         153.8 to 161.6
-clk_to_q_ns         2.481
-kickback_mv         155.0
-read_energy_fj      1648
-sae_delay_ns        1.261 to 1.264
-chain_ps            200.8 to 201.4
-start_ps            191.0 to 191.5
-wl_lag_ps           275.0 to 275.4
+bl_swing_mv         152.3 to 161.3
+clk_to_q_ns         2.781
+kickback_mv         155.3
+read_energy_fj      1822
+sae_delay_ns        1.262 to 1.264
+chain_ps            201.0 to 201.6
+start_ps            191.3 to 191.8
+wl_lag_ps           275.2 to 275.7
 ==================  ==============
 
-ss_hot, run ``build/final/ss_hot``.
+ss_hot, run ``build/merged/ss_hot``.
 
 ==================  ==============
 Figure              Value
 ==================  ==============
-bl_swing_mv         153.2 to 158.8
-clk_to_q_ns         3.873
-kickback_mv         63.8
-read_energy_fj      1219
+bl_swing_mv         153.1 to 159.9
+clk_to_q_ns         4.341
+kickback_mv         65.1
+read_energy_fj      1282
 sae_delay_ns        1.682 to 1.686
-chain_ps            323.0 to 324.3
-start_ps            304.8 to 304.9
-wl_lag_ps           439.9 to 441.2
+chain_ps            323.3 to 324.6
+start_ps            305.1 to 305.3
+wl_lag_ps           440.1 to 441.5
 ==================  ==============
 
-ff_cold, run ``build/final/ff_cold``.
-
-==================  ==============
-Figure              Value
-==================  ==============
-bl_swing_mv         155.7 to 165.8
-clk_to_q_ns         1.842
-kickback_mv         229.4
-read_energy_fj      2066
-sae_delay_ns        1.042 to 1.044
-chain_ps            134.5 to 134.8
-start_ps            129.4 to 129.5
-wl_lag_ps           183.1 to 183.3
-==================  ==============
-
-sf_cold, run ``build/final/sf_cold``.
+ff_cold, run ``build/merged/ff_cold``.
 
 ==================  ==============
 Figure              Value
 ==================  ==============
-bl_swing_mv         128.8 to 132.0
-clk_to_q_ns         2.680
-kickback_mv         112.8
-read_energy_fj      1312
-sae_delay_ns        1.401 to 1.405
-chain_ps            254.0 to 254.6
-start_ps            243.6 to 245.4
-wl_lag_ps           360.7 to 361.4
+bl_swing_mv         154.6 to 165.4
+clk_to_q_ns         2.080
+kickback_mv         230.2
+read_energy_fj      2337
+sae_delay_ns        1.043 to 1.044
+chain_ps            134.7 to 135.0
+start_ps            129.6 to 129.7
+wl_lag_ps           183.4 to 183.6
 ==================  ==============
 
-fs_hot, run ``build/final/fs_hot``.
+sf_cold, run ``build/merged/sf_cold``.
 
 ==================  ==============
 Figure              Value
 ==================  ==============
-bl_swing_mv         164.5 to 182.1
-clk_to_q_ns         2.912
-kickback_mv         168.8
-read_energy_fj      2042
+bl_swing_mv         127.0 to 131.9
+clk_to_q_ns         2.919
+kickback_mv         111.8
+read_energy_fj      1444
+sae_delay_ns        1.401 to 1.406
+chain_ps            254.3 to 254.9
+start_ps            243.9 to 245.6
+wl_lag_ps           360.8 to 361.5
+==================  ==============
+
+fs_hot, run ``build/merged/fs_hot``.
+
+==================  ==============
+Figure              Value
+==================  ==============
+bl_swing_mv         167.3 to 181.7
+clk_to_q_ns         3.251
+kickback_mv         169.8
+read_energy_fj      2223
 sae_delay_ns        1.226 to 1.227
-chain_ps            184.7 to 185.2
-start_ps            174.0 to 174.8
-wl_lag_ps           239.9 to 240.8
+chain_ps            184.9 to 185.4
+start_ps            174.2 to 175.1
+wl_lag_ps           240.2 to 241.1
 ==================  ==============
 
-The branch then took the sense amplifier as issue 10 finished it, with M3
-and M4 of 12/0.5 um in four fingers and M5 and M6 of 8.04/0.25 um in two.
-It is slower.
-With it, tt and ss_hot were run again (``tclsh scripts/read_run.tcl CORNER
-build/merged/CORNER``). ff_cold, sf_cold and fs_hot were not.
+The swing lies between 127.0 mV at sf_cold and 181.7 mV at fs_hot, inside
+the plan's 90 to 200 mV and the specification's 60 to 250 mV. Every read
+returns its data on every bit. Clock to DOUT misses 2.5 ns at every corner
+but ff_cold. ``chain_ps`` exceeds ``start_ps`` by 5 to 19 ps, so the
+residual between the chain and its copy is small at every corner.
 
-==================  ==============  ==============
-Figure              tt              ss_hot
-==================  ==============  ==============
-bl_swing_mv         152.3 to 161.3  153.1 to 159.9
-clk_to_q_ns         2.781           4.341
-kickback_mv         155.3           65.1
-read_energy_fj      1822            1282
-==================  ==============  ==============
+Before issue 10 was finished, the branch ran the five corners with an
+earlier sizing of the amplifier, whose latch had M3 of 4.01/1 um and M5 of
+4.00/0.25 um (runs ``build/final/CORNER``). The swing was much the same,
+and the amplifier was faster.
 
-The swing lies between 128.8 mV at sf_cold and 182.1 mV at fs_hot, inside the
-plan's 90 to 200 mV and the specification's 60 to 250 mV. Every read
-returns its data on every bit. Clock to DOUT met 2.5 ns at tt and ff_cold
-only with the earlier amplifier, and misses it at tt too with the final one.
+=========  ==================  ===========
+Corner     bl_swing_mv         clk_to_q_ns
+=========  ==================  ===========
+tt         153.8 to 161.6      2.481
+ss_hot     153.2 to 158.8      3.873
+ff_cold    155.7 to 165.8      1.842
+sf_cold    128.8 to 132.0      2.680
+fs_hot     164.5 to 182.1      2.912
+=========  ==================  ===========
 
 Misses
 ------
 
 Every miss below is listed in ``signoff/pending``.
 
-- Clock to DOUT misses 2.5 ns at ss_hot (3.873 ns), sf_cold (2.680 ns) and
-  fs_hot (2.912 ns) with the earlier amplifier, and meets it at tt with 19
-  ps to spare. With the final amplifier it misses at tt (2.781 ns) and at
-  ss_hot (4.341 ns). At ss_hot
-  CLK to SAE takes 1.69 ns, of which 0.62 ns are the control's four gates
-  to WLEN, and SAE to DOUT takes 2.19 ns, which alone is over the limit.
-  With the final amplifier SAE to DOUT takes 2.66 ns at ss_hot. The sense
-  amplifier's own guide finds the same (Sense amplifier, Limits of the
-  design). The read path cannot meet row 4 at the slow corners with
-  this amplifier.
-- ``kickback_mv`` is 63.8 to 229.4 mV against the 30 mV stretch row. It is
+- Clock to DOUT misses 2.5 ns at tt (2.781 ns), ss_hot (4.341 ns),
+  sf_cold (2.919 ns) and fs_hot (3.251 ns), and meets it at ff_cold
+  (2.080 ns). At ss_hot CLK to SAE takes 1.68 ns, of which 0.62 ns are
+  the control's four gates to WLEN, and SAE to DOUT takes 2.66 ns, which
+  alone is over the limit. The sense amplifier's own guide finds the same
+  (Sense amplifier, Limits of the design). The read path cannot meet row
+  4 at the slow corners with this amplifier.
+- ``kickback_mv`` is 65.1 to 230.2 mV against the 30 mV stretch row. It is
   the move of the high input within 150 ps of SAE, with the column's pMOS
   pass gate still on, so it includes the amplifier's charge into the
   bitline through its pair.
@@ -390,25 +388,29 @@ Studies
 The studies run the read bench on variants that ``scripts/read_run.tcl``
 writes, and each names its runs. The first compares the swing with
 ``start_delay`` and with one inverter in its place, between the reset NAND2
-and the array's wordline drivers (``--no-start-delay``).
+and the array's wordline drivers (``--no-start-delay``). The lag is
+``wl_lag_ps``, the array's wordline against the replica's.
 
-=========  ==================  ==================  ===========  ===========
-Corner     Swing with (mV)     Swing without (mV)  Lag with     Lag without
-                                                   (ps)         (ps)
-=========  ==================  ==================  ===========  ===========
-tt         153.8 to 161.6      281.2 to 291.7      275.0        129.9
-ss_hot     153.2 to 158.8      256.1 to 262.0      439.9        208.7
-=========  ==================  ==================  ===========  ===========
+=========  ==================  ==================  ==============  ==============
+Corner     Swing with (mV)     Swing without (mV)  Lag with (ps)   Lag without
+                                                                   (ps)
+=========  ==================  ==================  ==============  ==============
+tt         152.3 to 161.3      280.5 to 291.9      275.2 to 275.7  129.9 to 130.8
+ss_hot     153.1 to 159.9      256.2 to 263.3      440.1 to 441.5  208.7 to 210.1
+ff_cold    154.6 to 165.4      302.4 to 318.4      183.4 to 183.6  85.8 to 86.2
+sf_cold    127.0 to 131.9      252.3 to 259.0      360.8 to 361.5  171.8 to 172.6
+fs_hot     167.3 to 181.7      290.0 to 304.9      240.2 to 241.1  111.4 to 112.2
+=========  ==================  ==================  ==============  ==============
 
-The runs are ``build/final/CORNER`` and ``build/final/nostart_CORNER``.
-Without ``start_delay`` the array's wordline rises 145 ps earlier at tt and
-231 ps earlier at ss_hot, about the chain's 201 and 324 ps less the bypass
-inverter, and the swing grows by 128 and 103 mV, past the 250 mV row at both
-corners. So the chain's own delay drops out of the swing only through
-``start_delay``. Clock to DOUT stays within 19 ps (2.483 and 3.892 ns),
-and the read energy falls from 1648 to 1392 fJ at tt and from 1219 to 1017
-fJ at ss_hot, because ``start_delay`` carries four dummy sense amplifiers.
-ff_cold, sf_cold and fs_hot were not run.
+The runs are ``build/merged/CORNER`` and ``build/merged/nostart_CORNER``.
+Without ``start_delay`` the array's wordline rises 97 ps (ff_cold) to 231
+ps (ss_hot) earlier, about the chain's 135 to 324 ps less the bypass
+inverter, and the swing grows by 103 to 153 mV, past the 250 mV row at
+every corner. With ``start_delay`` the copy follows the chain within 5 to
+19 ps, so the chain's own delay drops out of the swing. Clock to DOUT
+moves by 4 ps or less at ff_cold, sf_cold and tt, and by 25 and 26 ps at
+ss_hot and fs_hot. The read energy is 13 to 18% lower without
+``start_delay``, because it carries four dummy sense amplifiers.
 
 The fault ``replica_load_cut`` cuts the replica to its 4 active and 2
 held-off cells, 6 in all, and the bench's replica wiring to the same 6
