@@ -139,6 +139,7 @@ studies:
 	tclsh scripts/gate_chain.tcl 1 2 3 4 6 8
 	tclsh scripts/write_then_other_row.tcl
 	tclsh scripts/sa_variants.tcl
+	tclsh scripts/sa_speed.tcl
 
 # Run the unit tests, the sign-off and the project's own checks
 test: unit signoff checks

@@ -302,6 +302,144 @@ cannot meet row 4 with this amplifier at this pair area. In the offset
 bench some bisection steps at ss_hot near the offset run to 7.85 ns of
 the 8 ns window, where the decision is still slow to form.
 
+Speed for the read path
+-----------------------
+
+The read path's limit of 2.5 ns from CLK to DOUT leaves the amplifier
+about 0.8 ns from SAE to DOUT at ss_hot on the schematic, because CLK to
+SAE takes about 1.69 ns there. The signed-off amplifier takes 3.2 ns.
+``tclsh scripts/sa_speed.tcl``, which ``make studies`` runs, first times
+the phases of the committed schematic at ss_hot, then sizes and runs three
+other amplifiers. It judges nothing. The run of this section took 170 s
+of CPU.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The script probes copy A of the resolution bench, INP at VDD and INN 60
+mV below it, with an ammeter in series with the tail.
+
+=====================================================  ========
+Phase at ss_hot                                        Time (ps)
+=====================================================  ========
+SAE at half supply until OP starts to fall (20 mV)     470
+OP and ON fall together through M3 and M4 by 0.4 V     1207
+regeneration, from 86.8 mV apart to half the supply    1191
+SR latch, to DOUT at half the supply                   316
+=====================================================  ========
+
+The tail carries 25.4 uA on average from SAE to the decision, and in
+those 2.87 ns it moves about 73 fC. In the first phase it discharges FP
+and FN to 834 mV, until M3 and M4 turn on. In the second it pulls OP and
+ON down through M3 and M4 by about a pMOS threshold, which the sheet puts
+at 0.356 V for M5 at ss_hot, with FP falling on to 442 mV. OP carries the
+gates of M4, M6 and the NAND2, 45.9 fF by the sheet at ss_hot. Only then
+do M5 and M6 turn on, with OP and ON 86.8 mV apart. The regeneration is
+slow too, because M3 and M4 can take no more current than the tail
+gives. So nine tenths of the time is the tail's current on the latch's
+capacitance, and the SR latch is the rest.
+
+A faster amplifier therefore needs a tail many times stronger or a latch
+with less capacitance. Both raise the offset. A strong tail raises the
+pair's VEFF, so the gain at OP and ON, VT5 over VEFF1, falls below one,
+and a small latch has more mismatch of its own.
+
+Attempts
+~~~~~~~~
+
+Each attempt is a study sheet, sized at tt. The script writes each
+netlist to ``build/sa_speed/TAG.spice``, fails on a finger above 5 um or a
+pair above 6 um2, and runs the offset bench with 16 samples, seeds 201 to
+216, at tt and fs_hot, and the resolution bench at ss_hot, as
+``scripts/sa_variants.tcl`` does.
+
+=====  ===================================  =============================
+Tag    Form                                 Sheet
+=====  ===================================  =============================
+a      StrongARM, tail 2/0.13 um, pair      ``sheets/sa_speed_strongarm.tcl``
+       5.6/0.5 um, M3 9/0.5 um and M5
+       6/0.5 um in three fingers
+b      double-tail latch, input tail        ``sheets/sa_speed_double_tail.tcl``
+       1/0.13 um, latch tail 4/0.13 um
+       pMOS, switches MS on DP and DN,
+       NOR2 SR latch
+c      input stage of b with a tail of      ``sheets/sa_speed_pmos_latch.tcl``
+       0.6/0.13 um, DP and DN on pMOS
+       inputs of the latch, reset on SAEB
+=====  ===================================  =============================
+
+In b and c ON rises when INP is above INN, so that the offset bench's
+reading of OP and ON keeps its sense. Both take SAE inverted inside the
+cell.
+
+===========  ======  =======  =======  ========  ========  ==========  ===========
+Attempt      Pair    Sigma    Mean     Sigma     Mean      Resolution  SAE to
+             (um2)   tt       tt       fs_hot    fs_hot    ss_hot      DOUT ss_hot
+                     (mV)     (mV)     (mV)      (mV)      (ps)        (ps)
+===========  ======  =======  =======  ========  ========  ==========  ===========
+this design  5.68    6.02     -0.41    6.24      -0.47     2867        3183
+a            5.60    9.66     -1.92    12.76     -1.41     899         645
+b            5.60    9.95     -0.88    19.62     -0.36     354         559
+c            5.60    18.77    -0.16    24.23     +1.33     750         963
+===========  ======  =======  =======  ========  ========  ==========  ===========
+
+All three reach the speed, a and b with room. None holds the 8 mV row.
+The StrongARM a is the best of them at fs_hot, and its 12.76 mV there is
+1.6 times the row. In b the pair leaves saturation before DP and DN have
+fallen to the threshold of the switches MS. With the inputs at VDD the
+tail node sits near 0.5 V, so DP meets it while the switches still
+conduct, and the difference of DP and DN collapses. A probe of the same
+sizing with a 10 mV input, run by hand and not part of the script, found
+2.7 mV between DP and DN at tt when DP had fallen to 0.45 V, a gain of
+0.27, so the latch's own mismatch is not divided but multiplied. Attempt
+c lets DP and DN act through pMOS while the pair is still saturated. The
+same hand probe found 28.2 mV between them at tt when DP had fallen by
+0.4 V, a gain of 2.8, and 1.6 at fs_hot. Its latch then waits on the weak
+tail to pull DP and DN further, and it decides late, after that
+difference has collapsed too, so it is slow and matches worst.
+
+The committed schematic reads 6.02 and 6.24 mV on these seeds, where the
+variants' table above reads 4.61 and 4.75 mV for this design. Its row
+"M3 12/0.5 um in 4 fingers" gives the same 6.02 and 6.24 mV as the
+committed netlist, which draws M3 in four fingers, so that table's first
+row was made on the earlier three-finger netlist.
+
+In the read path
+~~~~~~~~~~~~~~~~
+
+``tclsh scripts/read_run.tcl ss_hot build/speed/a_ss_hot --sense-amp
+build/sa_speed/a.spice`` runs the read bench with attempt a in all four
+amplifiers and the four dummies of ``start_delay``.
+
+=============  ==================  ==================
+Figure         Attempt a           Signed-off, run
+                                   ``build/merged``
+=============  ==================  ==================
+clk_to_q_ns    2.539               4.341
+bl_swing_mv    131.3 to 139.5      153.1 to 159.9
+kickback_mv    316.3               65.1
+sae_delay_ns   1.679 to 1.682      about 1.69
+=============  ==================  ==================
+
+The run took 291 s of wall time. Even attempt a, which misses the offset
+row, leaves the read path 39 ps over the 2.5 ns limit at ss_hot, with
+about 0.86 ns from SAE to DOUT at 90% of its swing. Its strong tail pulls
+FP and FN down fast, and the pair's overlap throws 316 mV onto the high
+bitline, five times the kickback of the signed-off amplifier. Its larger
+input capacitance also lowers the swing by about 20 mV. Because it misses
+2.5 ns and the offset row, tt and fs_hot were not run in the read path,
+and the 30-sample offset at five corners was not run.
+
+Conclusion
+~~~~~~~~~~
+
+By this study a sense amplifier of the StrongARM or double-tail family at
+a pair of 6 um2 cannot give both the 8 mV row and 0.8 ns from SAE to DOUT
+at ss_hot on the schematic. Speed asks for a strong tail, which lowers
+the gain before the latch, and the latch's mismatch then needs area that
+costs the speed back. The row ``sa:resolution`` stays unmet, and the read
+path stays outside row 4 with the signed-off amplifier.
+
 Checks of the offset
 --------------------
 

@@ -1,14 +1,4 @@
-# Read bench runs on the schematic read path
-
-# Run as: tclsh scripts/read_run.tcl CORNER FOLDER ?options?
-#   --standin          take the stand-in sense amplifier of tests/cases
-#   --no-start-delay   drive the array's wordline drivers from the reset
-#                      gate through one inverter instead of start_delay
-#   --held-off N       write the replica column with N held-off cells
-#   --active K         write the replica column with K active cells
-#   --param NAME=VALUE set a parameter of the bench
-#   --deck PATH        run another deck than benches/read.sp
-# Prints the bench's figures and the CPU time of the run.
+# Read bench runner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts spice.tcl]
@@ -24,26 +14,47 @@ proc read_text {path} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh scripts/read_run.tcl CORNER FOLDER ?--standin? ?--no-start-delay? ?--held-off N? ?--active K? ?--param NAME=VALUE? ?--deck PATH?"
+    puts stderr [join {
+        "usage: tclsh scripts/read_run.tcl CORNER FOLDER ?options?"
+        "Runs the read bench on the schematic read path and prints its figures"
+        "and the run's time."
+        "  --standin          take the stand-in sense amplifier of tests/cases"
+        "  --sense-amp PATH   take the sense_amp subcircuit of another netlist"
+        "  --no-start-delay   drive the array's wordline drivers from the reset"
+        "                     gate through one inverter instead of start_delay"
+        "  --held-off N       write the replica column with N held-off cells"
+        "  --active K         write the replica column with K active cells"
+        "  --param NAME=VALUE set a parameter of the bench"
+        "  --deck PATH        run another deck than benches/read.sp"
+    } \n]
     exit 2
 }
 
 if {[llength $argv] < 2} usage
 lassign $argv corner folder
 set standin 0
+set sense_amp ""
 set bypass 0
 set held_off ""
 set active ""
 set params {}
 set deck [file join $root benches read.sp]
+# Return the value of the option at i, or stop with the usage
+proc value {i} {
+    global argv
+    if {$i >= [llength $argv]} usage
+    return [lindex $argv $i]
+}
+
 for {set i 2} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         --standin {set standin 1}
+        --sense-amp {set sense_amp [file normalize [value [incr i]]]}
         --no-start-delay {set bypass 1}
-        --held-off {set held_off [lindex $argv [incr i]]}
-        --active {set active [lindex $argv [incr i]]}
-        --param {lappend params [lindex $argv [incr i]]}
-        --deck {set deck [file normalize [lindex $argv [incr i]]]}
+        --held-off {set held_off [value [incr i]]}
+        --active {set active [value [incr i]]}
+        --param {lappend params [value [incr i]]}
+        --deck {set deck [file normalize [value [incr i]]]}
         default usage
     }
 }
@@ -76,11 +87,19 @@ if {$bypass} {
     } \n] \n
 }
 append cells $block \n
-if {$standin} {
-    append cells [read_text [file join $root tests cases sense_amp_standin.spice]] \n
-} else {
-    append cells [read_text [file join $root cells sense_amp.spice]] \n
+if {$standin && $sense_amp ne ""} {
+    error "read_run: give --standin or --sense-amp, not both"
 }
+if {$standin} {
+    set sense_amp [file join $root tests cases sense_amp_standin.spice]
+} elseif {$sense_amp eq ""} {
+    set sense_amp [file join $root cells sense_amp.spice]
+}
+set text [read_text $sense_amp]
+if {![regexp -nocase -line {^\.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS\s*$} $text]} {
+    error "read_run: $sense_amp has no subcircuit sense_amp with the ports INP INN SAE DOUT DOUTB VDD VSS"
+}
+append cells $text \n
 
 # Write the deck with the bench's parameters set
 set body [spice::bench_body $deck]

@@ -1,0 +1,28 @@
+# Double-tail comparator with a pMOS-input latch, study
+
+# A study of the sense amplifier's speed, not drawn. The input stage is
+# that of the double-tail comparator with a weaker tail, so that the pair
+# keeps a low VEFF. DP and DN drive the latch through pMOS MX, which
+# conduct once DP and DN have fallen by a pMOS threshold, while the pair
+# is still saturated. Switches on SAEB hold ON and OP low in reset.
+
+# Input stage: tail, pair in four fingers, precharge of DP and DN
+device MT nmos 100u 52.62 0.13u
+device M1 nmos 50u 8.571 0.5u -fingers 4
+device MR pmos 50u 70.5 0.13u
+
+# Inverter of SAE for the reset switches
+device MIP pmos 100u 70.5 0.13u
+device MIN nmos 60u 37.88 0.13u
+
+# Latch: pMOS inputs on DP and DN, cross-coupled pairs, reset switches
+device MX pmos 100u 76.88 0.25u
+device MK pmos 100u 76.88 0.25u
+device ML nmos 100u 57.96 0.25u
+device MS nmos 60u 37.88 0.13u
+
+# SR latch NOR2 devices
+device MQP pmos 100u 70.5 0.13u
+device MQN nmos 60u 37.88 0.13u
+
+figure pair_area um2 {2 * [dev M1 W] * [dev M1 L]}
