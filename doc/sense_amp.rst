@@ -270,7 +270,7 @@ Variant                       Sigma tt  Sigma       Resolution,  SAE to
                               (mV)      fs_hot      ss_hot (ps)  DOUT,
                                         (mV)                     ss_hot (ps)
 ============================  ========  ==========  ===========  ===========
-this design                   4.61      4.75        2893         3205
+M3 in 3 fingers, earlier      4.61      4.75        2893         3205
 tail 0.4/0.5 um               4.75      4.98        2319         2505
 tail 0.5/0.5 um               4.86      5.16        2039         2166
 tail 0.8/0.5 um               5.19      5.68        1602         1642
@@ -282,16 +282,19 @@ pair 5.68/0.5 um              4.96      5.07        2572         2851
 pair 1.42/2 um                4.71      5.23        3895         4323
 ============================  ========  ==========  ===========  ===========
 
-A 16-sample sigma carries a standard error near 18%, but every variant
+The first row was run on the netlist before M3 and M4 took four fingers.
+The committed design is the row of M3 12/0.5 um in 4 fingers (Speed for
+the read path). A 16-sample sigma carries a standard error near 18%, but every variant
 shares the design's seeds, so the steps between rows are surer than that.
-The finger count of M3 and M4 matters as much as their width. At 12 um
-the offset rises from 4.6 to 6.0 mV at tt when the devices have four
-fingers instead of three. With an even count the kit's model gives the
-source, here FP, both outer diffusions, so FP carries more junction
-capacitance than OP. That is the likely cause, and it was not tested
-apart. The layout should draw M3 and M4 in the three fingers that the
-sheet gives, with FP and OP each on one outer diffusion, and the extracted
-figures will show whether it holds.
+On the schematic the finger count of M3 and M4 matters as much as their
+width. At 12 um the offset rises from 4.6 to 6.0 mV at tt when the devices
+have four fingers instead of three. With an even count the kit's model
+gives the source, here FP, both outer diffusions, so FP carries more
+junction capacitance than OP. That is the likely cause, and it was not
+tested apart. The sheet and the layout now give M3 and M4 four fingers,
+and the extracted cell, whose junctions come from the drawn diffusions,
+reads 3.70 to 4.21 mV over signoff's 30 samples (Extracted figures). The
+schematic and the extracted cell were not run on the same seeds.
 
 No variant tried is both within the design target and fast. The
 resolution time of 2.89 ns at ss_hot for 60 mV, and 3.21 ns to DOUT,
@@ -418,7 +421,7 @@ Figure         Attempt a           Signed-off, run
 clk_to_q_ns    2.539               4.341
 bl_swing_mv    131.3 to 139.5      153.1 to 159.9
 kickback_mv    316.3               65.1
-sae_delay_ns   1.679 to 1.682      about 1.69
+sae_delay_ns   1.679 to 1.682      1.682 to 1.686
 =============  ==================  ==================
 
 The run took 291 s of wall time. Even attempt a, which misses the offset
