@@ -193,6 +193,8 @@ You run the bench outside signoff with
 ``tclsh scripts/read_run.tcl CORNER FOLDER``. ``--standin`` takes the
 stand-in sense amplifier of ``tests/cases/sense_amp_standin.spice``, a
 StrongARM with a 3/1 um pair that is not sized by a sheet.
+``--sense-amp PATH`` takes the ``sense_amp`` subcircuit of another
+netlist, as the sense amplifier's speed study does.
 ``--no-start-delay``, ``--active`` and ``--held-off`` write the variants
 of the studies.
 
@@ -313,8 +315,13 @@ Every miss below is listed in ``signoff/pending``.
   (2.080 ns). At ss_hot CLK to SAE takes 1.68 ns, of which 0.62 ns are
   the control's four gates to WLEN, and SAE to DOUT takes 2.66 ns, which
   alone is over the limit. The sense amplifier's own guide finds the same
-  (Sense amplifier, Limits of the design). The read path cannot meet row
-  4 at the slow corners with this amplifier.
+  (Sense amplifier, Limits of the design). Its speed study (Sense
+  amplifier, Speed for the read path) made three attempts at a faster
+  amplifier with a pair of 6 um2 or less. The fastest in the read path,
+  a StrongARM with a 2/0.13 um tail, gives 2.539 ns at ss_hot and reads
+  12.76 mV 1 sigma at fs_hot against the 8 mV row. The read path cannot
+  meet row 4 at the slow corners with an amplifier that holds the offset
+  row.
 - ``kickback_mv`` is 65.1 to 230.2 mV against the 30 mV stretch row. It is
   the move of the high input within 150 ps of SAE, with the column's pMOS
   pass gate still on, so it includes the amplifier's charge into the
