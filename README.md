@@ -11,13 +11,16 @@ This project builds two things for SRAM periphery designers on IHP SG13G2.
   precharge, sized by the tool.
 
 What is built so far is the bit cell with its shielded column edges, a
-4 x 4 tile and a 16-row column of it, the replica cell beside the tile, and
-the sizing tool with its technology records for the five corners of the
-specification.
+4 x 4 tile and a 16-row column of it, the replica cell beside the tile, the
+sense amplifier through layout and sign-off, and the sizing tool with its
+technology records for the five corners of the specification. The read
+path is built as a schematic, with its periphery, the control model and
+the read bench, and its layout follows.
 The open items of the specification are listed in `signoff/pending`.
 
 `doc/bitcell.rst` describes the bit cell, `doc/sense_amp.rst` the sense
-amplifier, `doc/sizing.rst` is the guide to `icsize`, and
+amplifier, `doc/read_path.rst` the read path, `doc/swing_budget.rst` its
+swing budget, `doc/sizing.rst` is the guide to `icsize`, and
 `doc/design_review.rst` tracks the design reviews.
 
 ## Set-up and use
@@ -29,8 +32,8 @@ On a fresh machine of the project's kind, two commands do all the set-up.
     make test       # unit tests, the whole sign-off run and the project's checks
     make tech       # extracts the technology records again, one a corner
     make crossings  # runs the bit cell bench at the crossings, outside CI
-    make studies    # runs the design review's studies and the sense
-                    # amplifier's variants, outside CI
+    make studies    # runs the design review's studies, the sense
+                    # amplifier's variants and speed study, outside CI
 
 `.ci/run` runs `make test` with an empty HOME and prints the open items.
 
