@@ -4,7 +4,8 @@ import os
 import re
 import sys
 
-GRID_UM = 0.01
+import icsize_params
+
 ROWS = 16
 COLUMNS = 16
 MUX = 4
@@ -16,44 +17,12 @@ def fail(message):
     sys.exit(f"read_path.py: {message}")
 
 
-def read_params(path):
-    """Return {row: {type, W, L, fingers}} of an icsize params file."""
-    if not os.path.isfile(path):
-        fail(f"{path} not found; run bin/icsize sheet sheets/periphery.tcl --corner ss_hot first")
-    rows = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            match = re.fullmatch(r"(\w+) \{(.*)\}", line)
-            if not match:
-                fail(f"{path}:{number}: unparsed line '{line}'")
-            words = match.group(2).split()
-            if len(words) % 2:
-                fail(f"{path}:{number}: odd number of fields")
-            fields = dict(zip(words[::2], words[1::2]))
-            for key in ("type", "W", "L", "fingers"):
-                if key not in fields:
-                    fail(f"{path}:{number}: row {match.group(1)} has no {key}")
-            try:
-                rows[match.group(1)] = {
-                    "type": fields["type"],
-                    "W": float(fields["W"]),
-                    "L": float(fields["L"]),
-                    "fingers": int(fields["fingers"]),
-                }
-            except ValueError:
-                fail(f"{path}:{number}: row {match.group(1)} has a field that is not a number")
-    return rows
-
-
 class Sizes:
     """Device lines of the sheet's rows, each checked against its type."""
 
     def __init__(self, path, needed):
         self.path = path
-        self.rows = read_params(path)
+        self.rows = icsize_params.read(path, fail, "bin/icsize sheet sheets/periphery.tcl --corner ss_hot")
         for row, kind in needed.items():
             if row not in self.rows:
                 fail(f"{path}: no row {row}")
@@ -68,7 +37,7 @@ class Sizes:
         fingers = self.rows[row]["fingers"]
         if fingers < 1:
             fail(f"{self.path}: row {row} has {fingers} fingers")
-        finger = round(self.rows[row]["W"] * 1e6 / fingers / GRID_UM) * GRID_UM
+        finger = round(self.rows[row]["W"] * 1e6 / fingers / icsize_params.GRID_UM) * icsize_params.GRID_UM
         if finger < 0.15 - 1e-9 or finger > 5 + 1e-9:
             fail(f"{self.path}: row {row} has a finger of {finger:.2f} um, outside 0.15 to 5 um")
         return fingers * finger, self.rows[row]["L"] * 1e6, fingers

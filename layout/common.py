@@ -7,6 +7,10 @@ import traceback
 
 import klayout.db as db
 
+# Share the parameters reader of the schematic writers
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "cells"))
+import icsize_params  # noqa: E402
+
 # GDS layers of the kit (layer, datatype)
 LAYERS = {
     "Activ": (1, 0),
@@ -150,35 +154,8 @@ def read_params(path):
 
     W and L are in metres, as icsize writes them.
     """
-    if not os.path.isfile(path):
-        fail(f"layout: {path} not found; run bin/icsize sheet on its sheet first")
-    rows = {}
-    with open(path) as source:
-        for number, line in enumerate(source, 1):
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            match = re.fullmatch(r"(\w+) \{(.*)\}", line)
-            if not match:
-                fail(f"layout: {path}:{number}: unparsed line '{line}'")
-            words = match.group(2).split()
-            if len(words) % 2:
-                fail(f"layout: {path}:{number}: odd number of fields")
-            fields = dict(zip(words[::2], words[1::2]))
-            for key in ("type", "W", "L", "fingers"):
-                if key not in fields:
-                    fail(f"layout: {path}:{number}: row {match.group(1)} has no {key}")
-            if fields["type"] not in ("nmos", "pmos"):
-                fail(f"layout: {path}:{number}: row {match.group(1)} has type '{fields['type']}'")
-            try:
-                rows[match.group(1)] = {
-                    "type": fields["type"],
-                    "W": float(fields["W"]),
-                    "L": float(fields["L"]),
-                    "fingers": int(fields["fingers"]),
-                }
-            except ValueError:
-                fail(f"layout: {path}:{number}: row {match.group(1)} has a field that is not a number")
+    rows = icsize_params.read(path, lambda message: fail(f"layout: {message}"),
+                              "bin/icsize sheet on its sheet", types=("nmos", "pmos"))
     if not rows:
         fail(f"layout: {path} has no device rows")
     return rows

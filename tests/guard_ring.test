@@ -137,7 +137,9 @@ test guard-16 {the generator without its P+ ring, a planted bug, fails} -body {
     file delete -force $copy
     file mkdir [file join $copy cells]
     file copy [file join $root layout] [file join $copy layout]
-    file copy [file join $root cells sense_amp.py] [file join $copy cells sense_amp.py]
+    foreach file {sense_amp.py icsize_params.py} {
+        file copy [file join $root cells $file] [file join $copy cells $file]
+    }
     set patch [file join $root tests faults sense_amp_no_nmos_ring.patch]
     puts "guard ring test: applying [file tail $patch] to a copy in $copy"
     exec patch -p1 -d $copy -i $patch
