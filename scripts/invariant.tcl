@@ -9,9 +9,10 @@ proc invariant::error_of {predicted simulated} {
     return [figures::relative $predicted $simulated]
 }
 
-# Return {index error} of the largest error magnitude in a list of
-# {predicted simulated} pairs; fail on an empty list
-proc invariant::worst {pairs} {
+# Return {index value} of the largest magnitude of a measure, a command
+# taking predicted and simulated, over a list of {predicted simulated}
+# pairs; fail on an empty list
+proc invariant::largest {pairs measure} {
     if {![llength $pairs]} {
         error "invariant: no points to compare"
     }
@@ -22,44 +23,35 @@ proc invariant::worst {pairs} {
         if {[llength $pair] != 2} {
             error "invariant: '$pair' is not a pair"
         }
-        set error [error_of {*}$pair]
-        if {$best_index < 0 || abs($error) > abs($best)} {
+        set value [{*}$measure {*}$pair]
+        if {$best_index < 0 || abs($value) > abs($best)} {
             set best_index $index
-            set best $error
+            set best $value
         }
         incr index
     }
     return [list $best_index $best]
 }
 
+# Return predicted less simulated; fail on a value that is not a number
+proc invariant::difference {predicted simulated} {
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value]} {
+            error "invariant: '$value' is not a number"
+        }
+    }
+    return [expr {$predicted - $simulated}]
+}
+
+# Return {index error} of the largest relative error in size
+proc invariant::worst {pairs} {
+    return [largest $pairs error_of]
+}
+
 # Return {index difference} of the largest difference in size, predicted
-# less simulated, in a list of {predicted simulated} pairs; fail on an
-# empty list or a value that is not a number
+# less simulated
 proc invariant::worst_difference {pairs} {
-    if {![llength $pairs]} {
-        error "invariant: no points to compare"
-    }
-    set best_index -1
-    set best 0.0
-    set index 0
-    foreach pair $pairs {
-        if {[llength $pair] != 2} {
-            error "invariant: '$pair' is not a pair"
-        }
-        foreach value $pair {
-            if {![string is double -strict $value]} {
-                error "invariant: '$value' is not a number"
-            }
-        }
-        lassign $pair predicted simulated
-        set difference [expr {$predicted - $simulated}]
-        if {$best_index < 0 || abs($difference) > abs($best)} {
-            set best_index $index
-            set best $difference
-        }
-        incr index
-    }
-    return [list $best_index $best]
+    return [largest $pairs difference]
 }
 
 # Tell whether an error is within a limit, both as fractions or both in volts
