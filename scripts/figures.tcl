@@ -32,6 +32,21 @@ proc figures::read_rows {path} {
     return $rows
 }
 
+# Fail on a figure's value that is not a number, naming it as given
+proc figures::need_number {value name} {
+    if {![is_number $value]} {
+        error "figures: $name is '$value', not a number"
+    }
+}
+
+# Return the one value found of a figure; fail on none or several
+proc figures::only {found prefix what} {
+    if {[llength $found] != 1} {
+        error "figures: $prefix[llength $found] values of $what, expected 1"
+    }
+    return [lindex $found 0]
+}
+
 # Return the value of one row at one corner of signoff's spec/values.csv
 # A value of any netlist but the layout's is refused.
 proc figures::read_value {path row where} {
@@ -39,19 +54,14 @@ proc figures::read_value {path row where} {
     foreach fields [read_rows $path] {
         lassign $fields name corner value unit netlist
         if {$name eq $row && $corner eq $where} {
-            if {![figures::is_number $value]} {
-                error "figures: $path: $row at $where is '$value', not a number"
-            }
+            need_number $value "$path: $row at $where"
             if {$netlist ne "layout"} {
                 error "figures: $path: $row at $where is from the '$netlist' netlist, not the layout's"
             }
             lappend found $value
         }
     }
-    if {[llength $found] != 1} {
-        error "figures: $path: [llength $found] values of $row at $where, expected 1"
-    }
-    return [lindex $found 0]
+    return [only $found "$path: " "$row at $where"]
 }
 
 # Return the value printed as "name = value" in an ngspice log
@@ -59,16 +69,11 @@ proc figures::log_figure {text name} {
     set found {}
     foreach line [split $text \n] {
         if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S*)" $line -> value]} {
-            if {![figures::is_number $value]} {
-                error "figures: $name is '$value', not a number"
-            }
+            need_number $value $name
             lappend found $value
         }
     }
-    if {[llength $found] != 1} {
-        error "figures: [llength $found] values of $name in the log, expected 1"
-    }
-    return [lindex $found 0]
+    return [only $found "" "$name in the log"]
 }
 
 # Return the difference of measured from reference, relative to reference
