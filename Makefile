@@ -60,7 +60,7 @@ build/gds/bitcell_replica.gds: layout/bitcell.py layout/common.py cells/bitcell.
 build/gds/bitcell_tile_replica.gds: layout/bitcell_tile_replica.py layout/bitcell_tile.py layout/bitcell.py layout/common.py cells/bitcell.spice cells/bitcell_replica.spice
 	klayout -zz -r layout/bitcell_tile_replica.py -rd out=$@
 
-build/gds/sense_amp.gds: layout/sense_amp.py layout/common.py build/params/sense_amp.tcl cells/sense_amp.py
+build/gds/sense_amp.gds: layout/sense_amp.py layout/common.py build/params/sense_amp.tcl cells/sense_amp.py cells/icsize_params.py
 	klayout -zz -r layout/sense_amp.py -rd out=$@
 
 # Draw the sense amplifier's picture for doc/sense_amp.rst, outside make all
@@ -71,57 +71,45 @@ picture: build/gds/sense_amp.gds
 netlist: build/netlist/bitcell_tile.spice build/netlist/bitcell_column.spice $(OTAS:%=build/netlist/%.spice) build/netlist/sense_amp.spice $(READ_PATH_NETLISTS:%=build/netlist/%.spice) $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
 
+# Write a schematic with its writer and compare it with the committed one,
+# $(1) the cell and $(2) the writer's command line
+define CHECK_NETLIST
+@mkdir -p $(dir $@)
+$(PYTHON) $(2) > $@
+@cmp -s $@ cells/$(1).spice || { echo "netlist: cells/$(1).spice is stale; run python3 $(2) > cells/$(1).spice"; exit 1; }
+@echo "netlist: cells/$(1).spice matches its generator"
+endef
+
 build/netlist/bitcell_tile.spice: cells/bitcell_tile.py cells/bitcell_tile.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/bitcell_tile.py > $@
-	@cmp -s $@ cells/bitcell_tile.spice || { echo "netlist: cells/bitcell_tile.spice is stale; run python3 cells/bitcell_tile.py > cells/bitcell_tile.spice"; exit 1; }
-	@echo "netlist: cells/bitcell_tile.spice matches its generator"
+	$(call CHECK_NETLIST,bitcell_tile,cells/bitcell_tile.py)
 
 build/netlist/bitcell_column.spice: cells/bitcell_tile.py cells/bitcell_column.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/bitcell_tile.py bitcell_column 16 4 > $@
-	@cmp -s $@ cells/bitcell_column.spice || { echo "netlist: cells/bitcell_column.spice is stale; run python3 cells/bitcell_tile.py bitcell_column 16 4 > cells/bitcell_column.spice"; exit 1; }
-	@echo "netlist: cells/bitcell_column.spice matches its generator"
+	$(call CHECK_NETLIST,bitcell_column,cells/bitcell_tile.py bitcell_column 16 4)
 
 build/params/ota_folded_cascode_%.tcl: sheets/ota_folded_cascode_%.tcl sheets/ota_folded_cascode_figures.tcl tech/sg13g2_lv_tt.tcl
 	tclsh bin/icsize sheet $< --corner tt > /dev/null
 
-build/netlist/ota_folded_cascode_%.spice: build/params/ota_folded_cascode_%.tcl cells/ota_folded_cascode.py cells/ota_folded_cascode_%.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/ota_folded_cascode.py $< > $@
-	@cmp -s $@ cells/ota_folded_cascode_$*.spice || { echo "netlist: cells/ota_folded_cascode_$*.spice is stale; run python3 cells/ota_folded_cascode.py $< > cells/ota_folded_cascode_$*.spice"; exit 1; }
-	@echo "netlist: cells/ota_folded_cascode_$*.spice matches its generator"
+build/netlist/ota_folded_cascode_%.spice: build/params/ota_folded_cascode_%.tcl cells/ota_folded_cascode.py cells/ota_folded_cascode_%.spice cells/icsize_params.py
+	$(call CHECK_NETLIST,ota_folded_cascode_$*,cells/ota_folded_cascode.py $<)
 
 # Size the periphery at ss_hot, where its currents are least
 build/params/periphery.tcl: sheets/periphery.tcl tech/sg13g2_lv_ss_hot.tcl
 	tclsh bin/icsize sheet $< --corner ss_hot > /dev/null
 
-$(PERIPHERY:%=build/netlist/%.spice): build/netlist/%.spice: build/params/periphery.tcl cells/read_path.py cells/%.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/read_path.py $* $< > $@
-	@cmp -s $@ cells/$*.spice || { echo "netlist: cells/$*.spice is stale; run python3 cells/read_path.py $* $< > cells/$*.spice"; exit 1; }
-	@echo "netlist: cells/$*.spice matches its generator"
+$(PERIPHERY:%=build/netlist/%.spice): build/netlist/%.spice: build/params/periphery.tcl cells/read_path.py cells/%.spice cells/icsize_params.py
+	$(call CHECK_NETLIST,$*,cells/read_path.py $* $<)
 
 build/netlist/replica_column.spice: cells/read_path.py cells/replica_column.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/read_path.py replica_column $(REPLICA_ACTIVE) $(REPLICA_HELD_OFF) > $@
-	@cmp -s $@ cells/replica_column.spice || { echo "netlist: cells/replica_column.spice is stale; run python3 cells/read_path.py replica_column $(REPLICA_ACTIVE) $(REPLICA_HELD_OFF) > cells/replica_column.spice"; exit 1; }
-	@echo "netlist: cells/replica_column.spice matches its generator"
+	$(call CHECK_NETLIST,replica_column,cells/read_path.py replica_column $(REPLICA_ACTIVE) $(REPLICA_HELD_OFF))
 
 build/netlist/read_path.spice: cells/read_path.py cells/read_path.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/read_path.py read_path > $@
-	@cmp -s $@ cells/read_path.spice || { echo "netlist: cells/read_path.spice is stale; run python3 cells/read_path.py read_path > cells/read_path.spice"; exit 1; }
-	@echo "netlist: cells/read_path.spice matches its generator"
+	$(call CHECK_NETLIST,read_path,cells/read_path.py read_path)
 
 build/params/sense_amp.tcl: sheets/sense_amp.tcl sheets/sense_amp_figures.tcl tech/sg13g2_lv_tt.tcl
 	tclsh bin/icsize sheet $< --corner tt > /dev/null
 
-build/netlist/sense_amp.spice: build/params/sense_amp.tcl cells/sense_amp.py cells/sense_amp.spice
-	@mkdir -p $(dir $@)
-	$(PYTHON) cells/sense_amp.py $< > $@
-	@cmp -s $@ cells/sense_amp.spice || { echo "netlist: cells/sense_amp.spice is stale; run python3 cells/sense_amp.py $< > cells/sense_amp.spice"; exit 1; }
-	@echo "netlist: cells/sense_amp.spice matches its generator"
+build/netlist/sense_amp.spice: build/params/sense_amp.tcl cells/sense_amp.py cells/sense_amp.spice cells/icsize_params.py
+	$(call CHECK_NETLIST,sense_amp,cells/sense_amp.py $<)
 
 # Simulate the bit cell bench on the extracted cell at every corner
 figures: $(GDS)
