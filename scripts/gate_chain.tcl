@@ -1,11 +1,5 @@
 # Gate chain delay
 
-# Usage: tclsh scripts/gate_chain.tcl ?DEPTH ...?
-# Runs benches/gate_chain.sp on cells/gate_chain.spice at the five corners
-# and prints the delay of one stage, inverter and NAND2 of fan-out 4, and
-# the delay of a chain of each DEPTH. A modelled control delay of that depth
-# must be at least the ss_hot figure.
-
 set gate_chain_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $gate_chain_root scripts spice.tcl]
 source [file join $gate_chain_root scripts figures.tcl]
@@ -46,7 +40,12 @@ proc gate_chain::run {root corner {cell ""} {folder ""}} {
 # Print the stage delay and the chain delays at every corner
 proc gate_chain::main {root depths} {
     foreach depth $depths {
-        gate_chain::delay 1 $depth
+        if {[catch {gate_chain::delay 1 $depth} message]} {
+            error "$message
+usage: tclsh scripts/gate_chain.tcl ?DEPTH ...?
+  Prints the delay of one stage, inverter and NAND2 of fan-out 4, at the five corners
+  and the delay of a chain of each DEPTH."
+        }
     }
     puts [format "%-8s %10s %10s %10s%s" corner "rise (ps)" "fall (ps)" "stage (ps)" \
               [join [lmap depth $depths {format " %10s" "depth $depth"}] ""]]

@@ -1,16 +1,5 @@
 # Guard-ring check
 
-# Run as: klayout -zz -r scripts/guard_ring.py -rd gds=build/gds/sense_amp.gds
-#         -rd cell=sense_amp [-rd kinds=nmos,pmos]
-# Finds the nMOS and pMOS devices of a cell and checks that each sits
-# inside a closed tie ring of its own kind. An nMOS needs a P+ substrate
-# tie ring outside the N-well, a pMOS an N+ well tie ring inside it. A
-# ring counts when its Activ is closed around the device, a Metal1 ring
-# over it is closed too, and every point of its Activ lies within
-# CONTACT_REACH of a contact on it, so no stretch of the ring goes
-# without contacts. The check prints what it found and ends with
-# "guard ring: PASS" or "guard ring: FAIL" and a non-zero status.
-
 import os
 import sys
 
@@ -153,7 +142,8 @@ def check_kind(kind, devices, ties, regions, dbu):
 def main():
     for name in ("gds", "cell"):
         if name not in globals():
-            fail(f"give -rd {name}=...")
+            fail(f"give -rd {name}=...; usage: klayout -zz -r scripts/guard_ring.py -rd gds=GDS -rd cell=CELL "
+                 "[-rd kinds=nmos,pmos]")
     path, name = gds, cell  # noqa: F821 (set by klayout -rd)
     kinds = globals().get("kinds", "nmos,pmos").split(",")
     for kind in kinds:

@@ -1,17 +1,5 @@
 # Kit KLayout LVS step
 
-# Run as: tclsh scripts/kit_lvs.tcl CELL [--gds PATH] [--schematic PATH] [--run FOLDER]
-# Defaults: build/gds/CELL.gds, cells/CELL.spice and build/kit_lvs/CELL.
-#
-# Runs the kit's KLayout LVS deck (run_lvs.py --run_mode=deep) on one cell
-# and judges its result. The deck reads the kit's devices only as M
-# elements, while the project's schematics call them as X subcircuits for
-# ngspice, so the step first writes a CDL copy with those lines renamed.
-# run_lvs.py exits 0 even when the netlists differ, so the step reads the
-# summary table that it prints and passes only on Status PASS, an Outcome
-# of "Comparison mode: PASS" and 0 errors. A missing or garbled summary
-# fails.
-
 namespace eval kit_lvs {
     variable devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 }
@@ -101,7 +89,10 @@ proc kit_lvs::read_file {path} {
 
 proc kit_lvs::main {argv} {
     if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-        error "usage: tclsh scripts/kit_lvs.tcl CELL \[--gds PATH\] \[--schematic PATH\] \[--run FOLDER\]"
+        error "usage: tclsh scripts/kit_lvs.tcl CELL \[--gds PATH\] \[--schematic PATH\] \[--run FOLDER\]
+  Runs the kit's KLayout LVS deck on CELL in deep mode and passes on its summary's
+  Status PASS, Comparison mode: PASS and 0 errors. The defaults are build/gds/CELL.gds,
+  cells/CELL.spice and build/kit_lvs/CELL."
     }
     set cell [lindex $argv 0]
     set options [dict create --gds build/gds/$cell.gds --schematic cells/$cell.spice --run build/kit_lvs/$cell]
@@ -127,6 +118,8 @@ proc kit_lvs::main {argv} {
     # the errors of older logs that it finds there
     file delete -force $run
     file mkdir $run
+
+    # Write the schematic as CDL, which the deck reads
     set cdl [file join $run $cell.cdl]
     set channel [open $cdl w]
     puts $channel [cdl [read_file [dict get $options --schematic]]]
@@ -141,6 +134,8 @@ proc kit_lvs::main {argv} {
     if {$status} {
         error "kit LVS: run_lvs.py failed ($message); see $log"
     }
+
+    # Judge by the summary, since run_lvs.py exits 0 when the netlists differ
     lassign [verdict $text] result detail
     puts "kit LVS: $cell: $result, $detail; log in $log"
     if {$result ne "pass"} {

@@ -1,10 +1,5 @@
 # Layout picture from a GDS
 
-# Run as: klayout -zz -r scripts/layout_png.py -rd gds=build/gds/sense_amp.gds
-#         -rd cell=sense_amp -rd out=build/doc/sense_amp.png [-rd width=800]
-# Draws the top cell with the kit's layer colours (sg13g2.lyp) and writes
-# a PNG, so the picture in the documents always comes from the drawn GDS.
-
 import os
 import sys
 
@@ -26,7 +21,8 @@ def fail(message):
 def main():
     for name in ("gds", "cell", "out"):
         if name not in globals():
-            fail(f"layout_png: give -rd {name}=...")
+            fail(f"layout_png: give -rd {name}=...; usage: klayout -zz -r scripts/layout_png.py -rd gds=GDS "
+                 "-rd cell=CELL -rd out=PNG [-rd width=800]")
     gds_path, cell_name, out_path = gds, cell, out  # noqa: F821 (set by klayout -rd)
     width = int(globals().get("width", "800"))
     kit = os.environ.get("KLAYOUT_PATH", "")

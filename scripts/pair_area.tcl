@@ -1,14 +1,5 @@
 # Sense amplifier pair area
 
-# Usage: tclsh scripts/pair_area.tcl ?NETLIST?
-# Reads the netlist of sense_amp, by default $SIGNOFF_NETLIST, finds the
-# MOS devices whose gate is INP or INN and prints the W, L and finger count
-# of each side and pair_area_um2, the summed W L of both. Devices are found
-# by their gates, because extraction renumbers them, and a device split
-# into several lines or multiplied by m is summed. A missing or unreadable
-# netlist, a side without a device, or a device line that does not parse
-# fails.
-
 namespace eval pair_area {
     variable models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable inputs {INP INN}
@@ -157,7 +148,9 @@ proc pair_area::report {path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh scripts/pair_area.tcl ?NETLIST?"
+        puts stderr "usage: tclsh scripts/pair_area.tcl ?NETLIST?
+  Prints pair_area_um2, the summed W L of the devices whose gate is INP or INN,
+  from NETLIST or else from \$SIGNOFF_NETLIST."
         exit 1
     }
     if {[llength $argv] == 1} {

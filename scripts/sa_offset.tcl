@@ -1,11 +1,5 @@
 # Sense amplifier offset by Monte Carlo
 
-# Runs benches/offset.sp on a sense_amp netlist once a seed in a corner's
-# mos_*_mismatch section, outside signoff, and compares its sigma with the
-# sheet and with a second method: a Monte Carlo of the pair alone plus the
-# sheet's latch terms. The samples of one netlist, corner and seed list are
-# kept in build/sa_offset and used again while the deck is unchanged.
-
 set sa_offset_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $sa_offset_root scripts spice.tcl]
 source [file join $sa_offset_root scripts figures.tcl]
@@ -67,6 +61,8 @@ proc sa_offset::sigma_of {samples} {
 }
 
 # Return the offsets in V of one netlist at a corner, one a seed
+# The samples are kept in build/sa_offset and used again while the deck
+# and the seeds are unchanged.
 proc sa_offset::samples {root corner netlist seeds label} {
     set text [deck $root $corner $netlist]
     set key [string tolower [md5::md5 -hex "$text\n$seeds"]]

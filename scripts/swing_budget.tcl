@@ -1,14 +1,5 @@
 # Swing budget of the read path
 
-# Usage: tclsh scripts/swing_budget.tcl ?--held-off N?
-# Prints the plan's budget at the five corners,
-#   dV = (V_trip / k) (C_RBL / C_BL) + I_cell (t_chain - t_start) / C_BL,
-# with every term, and the swing of the replica_load_cut fault. V_trip and
-# the detector's input come from benches/detector_trip.sp on the detector
-# cell, run here at each corner after the cell's skewed inverter is checked
-# against sheets/detector_trip.tcl.
-# Units are mV, fF, uA and ps, so that uA ps / fF is mV.
-
 set swing_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $swing_root scripts spice.tcl]
 source [file join $swing_root scripts figures.tcl]
@@ -101,6 +92,7 @@ proc swing::matched_held_off {k bitline_ff cell_ff detector_ff precharge_ff} {
 }
 
 # Return the replica term, the residual term and the swing in mV
+# Units are mV, fF, uA and ps, so that uA ps / fF is mV.
 proc swing::terms {trip_mv k replica_ff bitline_ff cell_ua residual_ps} {
     if {![string is integer -strict $k] || $k < 1 || $k > 4} {
         error "swing: k is '$k', not 1 to 4"
@@ -349,7 +341,9 @@ proc swing::main {root arguments} {
         }
         set held_off $count
     } elseif {[llength $arguments]} {
-        error "usage: tclsh scripts/swing_budget.tcl ?--held-off N?"
+        error "usage: tclsh scripts/swing_budget.tcl ?--held-off N?
+  Prints the swing budget of the read path at the five corners, with every term,
+  and the swing of the replica_load_cut fault. N is the replica's held-off count."
     }
     swing::size_detector $root
     set detectors [dict create]

@@ -1,12 +1,5 @@
 # Swing at each corner
 
-# Run as: tclsh scripts/swing_corners.tcl VALUES_CSV
-# Reads the bl_swing_min values of a signoff run's spec/values.csv, or
-# those of its item bl_swing_min/schematic, prints
-# the least and greatest swing at each corner and the corners where the
-# swing is least and greatest, and exits with 1 when a swing lies outside
-# 60 to 250 mV or a corner of the specification has no value.
-
 set corners_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $corners_root icsize corners.tcl]
 source [file join $corners_root scripts figures.tcl]
@@ -114,7 +107,9 @@ proc swing_corners::main {path} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argc != 1} {
-        puts stderr "usage: tclsh scripts/swing_corners.tcl VALUES_CSV"
+        puts stderr "usage: tclsh scripts/swing_corners.tcl VALUES_CSV
+  Prints the least and greatest bl_swing_min of a signoff run's spec/values.csv at
+  each corner, and exits 1 when a swing lies outside 60 to 250 mV or a corner has none."
         exit 2
     }
     if {[catch {swing_corners::main [lindex $argv 0]} status]} {

@@ -1,12 +1,5 @@
 # Second review, case 1, on the read path's cells
 
-# Usage: tclsh scripts/write_then_other_row.tcl ?--hold-selects 0|1? ?--delay-precharge 0|1?
-# Runs benches/write_then_other_row.sp at the five corners on the bit cell
-# and the path's precharge, column_mux, write_driver and wl_driver cells.
-# It writes 0 to row 3 and then reads row 5, which holds 1, and prints
-# row5_kept, 1 when row 5 still holds its data at the end. By default the
-# control's rule is in. Exits 1 unless row 5 is kept at every corner.
-
 set case_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $case_root scripts spice.tcl]
 source [file join $case_root scripts figures.tcl]
@@ -56,7 +49,11 @@ proc case1::main {root arguments} {
         switch -- $option {
             --hold-selects { set hold $value }
             --delay-precharge { set delay $value }
-            default { error "usage: tclsh scripts/write_then_other_row.tcl ?--hold-selects 0|1? ?--delay-precharge 0|1?" }
+            default {
+                error "usage: tclsh scripts/write_then_other_row.tcl ?--hold-selects 0|1? ?--delay-precharge 0|1?
+  Writes 0 to row 3 and then reads row 5 at the five corners, with the control's
+  rule in by default, and exits 1 unless row 5 keeps its 1 at every corner."
+            }
         }
     }
     if {[llength $arguments] % 2} {
