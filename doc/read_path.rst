@@ -340,8 +340,9 @@ It reads the ``bl_swing_min`` values, prints the least and greatest swing
 at each corner, and names the corners of the least and of the greatest. It
 exits with 1 when a swing lies outside 60 to 250 mV, when a corner of the
 specification has no value, and on a missing, empty or garbled file.
-``make checks`` runs it after signoff. On the values of the five runs above
-(``tests/cases/swing_corners.csv``) it gives 128.8 mV at sf_cold and 182.1
+``make checks`` runs it after signoff. On the values of the five runs with
+the earlier amplifier (runs ``build/final/CORNER``, kept as
+``tests/cases/swing_corners.csv``) it gives 128.8 mV at sf_cold and 182.1
 mV at fs_hot.
 
 ``tests/swing_corners.test`` checks the least and greatest in both orders
@@ -422,41 +423,32 @@ ss_hot and fs_hot. The read energy is 13 to 18% lower without
 The fault ``replica_load_cut`` cuts the replica to its 4 active and 2
 held-off cells, 6 in all, and the bench's replica wiring to the same 6
 cells. The first reading of the fault, 6 held-off cells and 10 in all, was
-run as well (``--active 4 --held-off 6 --param replica_cells=10``).
+run as well. The runs are ``build/merged/cut6_CORNER``, with ``--active 4
+--held-off 2 --param replica_cells=6``, and ``build/merged/cut10_CORNER``,
+with ``--active 4 --held-off 6 --param replica_cells=10``. The budget is
+``tclsh scripts/swing_budget.tcl``, which works the fault out before it is
+planted (Swing budget, Results).
 
-=========  ==================  ==================  ===================
-Corner     6 cells (mV)        10 cells (mV)       Budget, 6 and 10
-                                                   cells (mV)
-=========  ==================  ==================  ===================
-tt         19.7 to 22.7        39.8 to 44.2        37.5 and 53.5
-ff_cold    not run             38.0 to 42.8        41.8 and 59.5
-=========  ==================  ==================  ===================
+=========  ==============  ==============  ===========  ===========
+Corner     6 cells (mV)    10 cells (mV)   Budget, 6    Budget, 10
+                                           cells (mV)   cells (mV)
+=========  ==============  ==============  ===========  ===========
+tt         18.4 to 22.7    38.1 to 44.1    37.5         53.5
+ss_hot     24.8 to 34.7    46.0 to 54.5    31.2         44.8
+ff_cold    18.0 to 22.0    37.2 to 42.5    41.8         59.5
+sf_cold    6.8 to 9.4      23.1 to 26.5    35.2         50.2
+fs_hot     31.6 to 38.1    52.2 to 61.7    36.6         52.2
+=========  ==============  ==============  ===========  ===========
 
-The runs are ``build/final/cut6_tt``, ``build/final/cut10_tt`` and
-``build/final/cut10_ff_cold``. Signoff's faults check,
-``signoff run signoff/read_path.toml --only faults -j 2``, ran the planted
-fault at the five corners in its copy and caught it.
-
-=========  ==================
-Corner     6 cells (mV)
-=========  ==================
-tt         19.7 to 22.7
-ss_hot     24.8 to 30.8
-ff_cold    18.5 to 22.1
-sf_cold    8.7 to 9.4
-fs_hot     30.1 to 38.4
-=========  ==================
- Both readings fall below the 60 mV row at
-every corner run, ff_cold among them, where the budget left the first
-reading within 0.5 mV of the row. The bench gives less than the budget,
+The 6-cell fault falls below the 60 mV row at every corner. So does the
+first reading, except for one bit at fs_hot at 61.7 mV, where its least is
+52.2 mV. The bench gives less than the budget at tt, ff_cold and sf_cold,
 because the cut moves SAE 155 ps earlier at tt while the array's wordline
 keeps its time, so the lag of the array's wordline takes a larger share of
-the shorter development. The reads still return their data, at 2.370 ns at
-tt with 6 cells. The first reading was not run at ss_hot, sf_cold and fs_hot.
-
-The second review's case 1 on this control model was not run. The bench
-of that case drives the path's cells with ideal sources (Swing budget, gate
-chain and write-then-read case).
+the shorter development. At ss_hot and fs_hot it gives more, as the built
+replica does (Swing budget, Results). Signoff's faults check, ``signoff
+run signoff/read_path.toml --only faults -j 2``, runs the planted 6-cell
+fault at the five corners in its copy and catches it.
 
 CI budget
 ---------

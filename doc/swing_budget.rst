@@ -121,11 +121,11 @@ the held-off cells cut to k + 2 and 22.2 to 32.6 mV with 6 cells in all.
 The read path's layout, in the next issue, sets the count from its own
 extraction.
 
-The read bench on the schematic gives 128.8 to 182.1 mV (Read path,
-Results). Its least swing lies above the budget by 16.1 mV at tt, 37.3 mV
-at ss_hot and 30.1 mV at fs_hot, and within 4 mV of it at ff_cold and
+The read bench on the schematic gives 127.0 to 181.7 mV (Read path,
+Results). Its least swing lies above the budget by 14.6 mV at tt, 37.2 mV
+at ss_hot and 32.9 mV at fs_hot, and within 2.5 mV of it at ff_cold and
 sf_cold. The budget's residual is left at zero. The bench's ``chain_ps``
-exceeds ``start_ps`` by 5 to 19 ps, but the array's wordline rises 48 to
+exceeds ``start_ps`` by 5 to 19 ps, but the array's wordline rises 49 to
 117 ps later against the replica's than the chain allows for, which alone
 would lower the swing. So the difference does not come from one term of
 the formula.
