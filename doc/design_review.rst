@@ -28,7 +28,7 @@ First review
      - The array wordline starts through ``start_delay``, a drawn copy of
        the chain. The bit cell is sized for about 50 uA at ff_cold with a
        0.15/0.5 access device. The extracted cell reads 51.6 uA at ff_cold
-       and 15.1 uA at ss_hot (``doc/bitcell.rst``, run ``signoff run
+       and 15.1 uA at ss_hot (Bit cell, run ``signoff run
        signoff/read_path.toml``).
      - The cell sizing is built and measured by the ``bitcell`` bench. The
        ``read`` bench on the schematic ``read_path`` gives 128.8 to 182.1
@@ -45,8 +45,8 @@ First review
        fewer, and the fault cuts it to k + 2 cells. Its swing is worked out
        in the sheet before it is planted.
      - ``tests/faults/replica_load_cut.patch`` cuts the replica to its 4
-       active and 2 held-off cells. On the schematic its copy gives 8.7 to
-       38.4 mV at the five corners in signoff's faults run (``signoff run
+       active and 2 held-off cells. On the schematic its copy gives 6.8 to
+       38.1 mV at the five corners in signoff's faults run (``signoff run
        signoff/read_path.toml --only faults -j 2``), below the 60 mV row.
        The layout is not drawn yet (``cell:replica_column``,
        ``fault:replica_load_cut``).
@@ -181,7 +181,7 @@ parts.
        ``signoff run signoff/read_path.toml``, with the project's binding
        row ``column_pattern_spread`` (at most 10%) and stretch rows for the
        capacitance and the four patterns' differentials
-       (``doc/bitcell.rst``).
+       (Bit cell, Column figures).
    * - 2
      - A replica column cannot abut the array. The cell's Metal3 wordline
        runs across its full width, so a replica cell placed beside the
@@ -220,7 +220,7 @@ parts.
        inversion level, IC n0/n, in every expression of Tables 4 to 6. The
        extraction fits I0 and VT0 with the same n, and the row option
        ``-vsb`` sets VT and n at a source-to-bulk voltage
-       (``doc/sizing.rst``).
+       (Sizing with icsize).
      - ``tests/gm_id_invariant.tcl`` in ``make test``. All 34 gm/ID cases
        pass, 4 of them at VSB = 0.3 V, the worst at -7.4%, and 33 of 34 VGS
        cases are within 25 mV. The nMOS at 0.13 um at fs_hot reads 29.7 mV
@@ -261,7 +261,7 @@ parts.
        their gain. The sheet predicts 4.16 mV at tt with a pair area of
        5.68 um2.
      - The offset rows of ``signoff run`` on the extracted cell, 3.70 to
-       4.21 mV, 1 sigma, over the five corners (``doc/sense_amp.rst``),
+       4.21 mV, 1 sigma, over the five corners (Sense amplifier, Extracted figures),
        and ``tests/offset_invariant.tcl``, where the sheet lies 15.9% below
        a 40-run Monte Carlo of the offset bench at tt.
    * - 8
@@ -297,7 +297,7 @@ parts.
        read bench on the schematic ``read_path`` gives 127.0 to 181.7 mV at
        the five corners (runs ``build/merged/CORNER`` of
        ``scripts/read_run.tcl``), and the ``replica_load_cut`` fault's copy
-       8.7 to 38.4 mV in signoff's faults run. The read path's layout is not
+       6.8 to 38.1 mV in signoff's faults run. The read path's layout is not
        drawn yet (``cell:read_path``), and its extraction will set the
        held-off count.
 
@@ -327,9 +327,8 @@ CI budget
 ---------
 
 These are the times that ``.ci/run`` printed on clean clones of main. The
-whole run with the read rows in has not been timed on 2 cores. It took
-34 minutes on 6 cores, so on 2 cores it likely passes the 60-minute
-limit, and ``ci:two_core_budget`` in ``signoff/pending`` lists it.
+2-core run was pinned with ``taskset -c 6,7`` while other jobs of this
+project used the machine's other six cores.
 
 ==============================================  ==========  ==========  ==============
 Run                                             Cores       Step        Time
@@ -337,19 +336,26 @@ Run                                             Cores       Step        Time
 issues 8 to 10, before the read rows            8           whole run   8 min 2 s, 29 min
                                                                         22 s of CPU
 issues 8 to 10, before the read rows            2           unit tests  117 s
-issues 8 to 10, before the read rows            2           signoff     474 s, then
-                                                            spec        stopped during
-                                                                        the faults
-with the read rows of issue 11                  6           unit tests  175 s
-with the read rows of issue 11                  6           signoff     681 s
+with the read rows of issue 11, commit 1817a22  6           unit tests  175 s
+with the read rows of issue 11, commit 1817a22  6           signoff     1836 s
+with the read rows of issue 11, commit 5abbd62  2           unit tests  184 s
+with the read rows of issue 11, commit 5abbd62  2           signoff     1291 s
                                                             spec
-with the read rows of issue 11                  6           signoff     1154 s
+with the read rows of issue 11, commit 5abbd62  2           signoff     1226 s
                                                             faults
-with the read rows of issue 11                  6           whole run   34 min
+with the read rows of issue 11, commit 5abbd62  2           own checks  about 130 s
+with the read rows of issue 11, commit 5abbd62  2           whole run   47 min 32 s,
+                                                                        4606 s of CPU
 ==============================================  ==========  ==========  ==============
 
-The read bench takes 2.50 s of one core a simulated ns at tt, and 913 s
-of one core for its five corners. The ``replica_load_cut`` fault runs it
-again at five corners on one core. The offset rows and the widened-pair
-fault each run 150 samples of the offset bench, about 1.6 s of one core a
-sample (``doc/sense_amp.rst``).
+The 6-core run of commit 1817a22 stopped in the own checks on a fault of
+the swing script that was mended after it. The 2-core run of commit
+5abbd62 passed with 396 tests, SIGNOFF OPEN only on listed rows and every
+fault caught, 12 minutes inside the 60-minute limit. The read bench takes
+2.50 s of one core a simulated ns at tt. Signoff runs it at the five
+corners in its spec step, and the ``replica_load_cut`` fault runs it again
+at the five corners on one core, 1085 s of the faults step. The offset
+rows and the widened-pair fault each run 150 samples of the offset bench,
+about 1.6 s of one core a sample (Sense amplifier, Time in CI). The read path's
+extraction, in the next issue, will be slower than the schematic, and the
+budget is redone from its measured speed.

@@ -454,27 +454,22 @@ CI budget
 ---------
 
 The read bench simulates 64 ns, nine cycles of 7 ns after 1 ns of start.
-One run took 149 to 158 s at tt, ss_hot, ff_cold and sf_cold, and 297.7 s
-at fs_hot (``wall_s`` of the runs ``build/final/CORNER``), wall time of one
-ngspice job with one thread while a second job of this study and other
-sessions' jobs shared the machine. That is 2.3 to 2.5 s a simulated ns at
-the first four corners and 4.7 s at fs_hot. The five corners take 913 s,
-about 15 minutes on one core. One run at tt pinned to one core,
-``/usr/bin/time -v taskset -c 0 tclsh scripts/read_run.tcl tt
-build/final/cpu_tt``, took 159.8 s of user CPU, 2.50 CPU seconds a
-simulated ns.
+One run at tt pinned to one core, ``/usr/bin/time -v taskset -c 0 tclsh
+scripts/read_run.tcl tt build/final/cpu_tt``, took 159.8 s of user CPU,
+2.50 CPU seconds a simulated ns, with the earlier amplifier. With the
+signed-off amplifier the runs ``build/merged/CORNER`` took 193 to 369 s of
+wall time, fs_hot the longest, while up to eight jobs shared the machine's
+eight cores.
 
 Signoff runs the bench at the five corners in every run, and the
 ``replica_load_cut`` fault runs ``bl_swing_min`` again at the five corners
-in its copy, with one job. The run ``signoff run signoff/read_path.toml
---only faults -j 2`` took 1739 s, because it also ran ``bl_swing_min`` on a
-clean copy, one corner after another. It caught all three faults. The read
-path's share of a whole CI run is therefore about 30 minutes of one core,
-and 15 to 23 minutes on 2 cores, depending on whether the fault's runs
-overlap the others. The whole ``.ci/run`` was not
-timed under ``taskset -c 0,1`` in this session, and the sense amplifier's
-offset runs, which join with issue 10, are not counted here. The budget
-therefore does not show yet that CI stays under 60 minutes. If it does not,
-the first cut is the read bench's cycle. SAE to DOUT takes 2.19 ns at
-ss_hot, so a high phase of 4.2 ns and a 6 ns cycle would take the run to
-55 ns, 14% less.
+in its copy, with one job. In the timed 2-core run of ``.ci/run`` (Design
+review, CI budget) signoff's spec step took 1291 s and its faults step
+1226 s, of which the replica fault's copy took 1085 s. The whole run took
+47 min 32 s, inside the 60 minutes.
+
+The bench's largest step of 20 ps is kept. A run with 50 ps (``--param
+max_step=50p``, runs ``build/step/CORNER_50p``) took 27% less CPU at tt,
+169.2 s against 231.1 s, and moved the swing by 1 mV and clock to DOUT by
+8 ps or less, but moved ``kickback_mv`` from 155.3 to 147.2 mV at tt and
+from 65.1 to 48.9 mV at ss_hot.
