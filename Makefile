@@ -138,6 +138,7 @@ studies:
 	tclsh scripts/swing_budget.tcl
 	tclsh scripts/gate_chain.tcl 1 2 3 4 6 8
 	tclsh scripts/write_then_other_row.tcl
+	tclsh scripts/write_then_other_row.tcl --control
 	tclsh scripts/sa_variants.tcl
 
 # Run the unit tests, the sign-off and the project's own checks
