@@ -261,6 +261,7 @@ tran 1p $&t_stop 0 $&max_step
 * Keep the figures that live across the loops in the const plot
 setplot const
 let row3_least = 10
+let bl_least = 10
 let row5_least = 10
 let row5_end = 10
 let dout_before = -10
@@ -280,6 +281,17 @@ echo "precharge_margin_ps = $&precharge_margin_ps"
 meas tran wl5_early max v(xdut.wl5) from=$&t_fall to=$&t_read
 let wl5_early_mv = wl5_early * 1000
 echo "wl5_early_mv = $&wl5_early_mv"
+
+* Take the written bitlines when row 5's wordline first rises
+meas tran t_wl5 when v(xdut.wl5)=$&half rise=1 td=$&t_fall
+foreach c 0 4 8 12
+  meas tran level find v(xdut.bl$c) at=$&t_wl5
+  if level < const.bl_least
+    let const.bl_least = level
+  end
+end
+let bl_at_wl5_mv = const.bl_least * 1000
+echo "bl_at_wl5_mv = $&bl_at_wl5_mv"
 
 * Judge row 3's written cells, which must hold 0, before the read
 foreach c 0 4 8 12

@@ -19,7 +19,7 @@ namespace eval case1 {
     variable cells {bitcell precharge column_mux write_driver wl_driver}
 
     # Figures of the bench on the control model, and the jobs it may run at once
-    variable control_figures {select_margin_ps precharge_margin_ps wl5_early_mv row3_least_mv row3_written row5_least_mv row5_end_mv row5_kept dout_least_mv dout_ok}
+    variable control_figures {select_margin_ps precharge_margin_ps wl5_early_mv bl_at_wl5_mv row3_least_mv row3_written row5_least_mv row5_end_mv row5_kept dout_least_mv dout_ok}
     variable jobs 2
 }
 

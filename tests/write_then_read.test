@@ -26,7 +26,7 @@ proc planted_copy {fault} {
 
 # Return the figures of a clean run, with row 5 kept at every corner
 proc good_figures {} {
-    return [list select_margin_ps 789.5 precharge_margin_ps 477.7 wl5_early_mv 7.9 row3_least_mv 1200 row3_written 1 \
+    return [list select_margin_ps 789.5 precharge_margin_ps 477.7 wl5_early_mv 7.9 bl_at_wl5_mv 1200 row3_least_mv 1200 row3_written 1 \
         row5_least_mv 1121.8 row5_end_mv 1200 row5_kept 1 dout_least_mv 1200.6 dout_ok 1]
 }
 
@@ -86,19 +86,19 @@ test case1-control-2 {with the row selects let go row 5 flips and reads 0 at ss_
     set figures [finish_run selects_early]
     dict with figures {}
     list $row3_written $row5_kept $dout_ok [expr {$row5_end_mv < 0}] \
-        [expr {$select_margin_ps < 0}] [expr {$precharge_margin_ps > 0}]
-} -result {1 0 0 1 1 1}
+        [expr {$select_margin_ps < 0}] [expr {$precharge_margin_ps > 0}] [expr {$bl_at_wl5_mv < 0.5 * 1080}]
+} -result {1 0 0 1 1 1 1}
 
 # Without the interlock row 5's wordline opens after the write, but
-# precharge then starts before the write driver lets go and holds the
-# bitline high, so row 5 survives. The test records that.
+# precharge then starts before the write driver lets go and has the
+# bitlines high again, so row 5 survives. The test records that.
 test case1-control-3 {without the interlock row 5's wordline opens after the write and row 5 survives at ss_hot} -body {
     set figures [finish_run no_interlock]
     puts "  case1: row 5 survives the fault control_no_interlock, least [dict get $figures row5_least_mv] mV"
     dict with figures {}
     list $row3_written $row5_kept $dout_ok [expr {$wl5_early_mv > 0.5 * 1080}] \
-        [expr {$select_margin_ps < 0}] [expr {$precharge_margin_ps < 0}]
-} -result {1 1 1 1 1 1}
+        [expr {$select_margin_ps < 0}] [expr {$precharge_margin_ps < 0}] [expr {$bl_at_wl5_mv > 0.8 * 1080}]
+} -result {1 1 1 1 1 1 1}
 
 test case1-control-4 {a missing deck fails} -body {
     case1::control_run $root tt [file join $folder missing_deck] [file join $folder none.sp]
