@@ -449,6 +449,154 @@ The second review's case 1 on this control model was not run. The bench
 of that case drives the path's cells with ideal sources (Swing budget, gate
 chain and write-then-read case).
 
+Write then read another row
+---------------------------
+
+The second review's first case writes row 3 and then reads row 5, which
+holds the opposite data, and row 5 must keep its data at every corner.
+``benches/write_then_read.sp`` runs the case on the whole schematic
+``read_path`` with the control model. It takes the read bench's wiring
+estimates, its checkerboard and its clock of 7 ns, high for 5 ns, since
+the read of the second cycle needs SAE up until the sense amplifier has
+resolved at ss_hot, as every read of the read bench does.
+
+In the first cycle the bench writes 0 through WE and D0 to D3 into row 3 at
+multiplexer position 0, columns 0, 4, 8 and 12, where rows 3 and 5 both
+hold 1. Row 3 then holds the opposite of row 5 in those columns. The
+address moves to row 5 at the same position 0.6 ns after that rising edge,
+and the second cycle reads row 5. The output latches start at 0, so that
+DOUT must change for the read to pass. The bench checks only this position
+and this polarity.
+
+=======================  ====================================================
+Figure                   How it is measured
+=======================  ====================================================
+``row3_written``         1 when the four written cells of row 3 hold 0 by
+                         more than 0.8 VDD between QB and Q at the read's
+                         rising edge. Otherwise the bench prints that row 3
+                         was not written and stops
+``row3_least_mv``        the least of those four differences
+``row5_least_mv``        the least Q minus QB of row 5's four cells in the
+                         written columns over the whole run
+``row5_end_mv``          the least difference of all 16 cells of row 5, in
+                         the sense of their data, at the end of the read
+``row5_kept``            1 when ``row5_end_mv`` is above 0.8 VDD
+``dout_ok``              1 when DOUT0 to DOUT3 lie below DOUTB by more than
+                         0.8 VDD before the read and above it by as much
+                         at its end
+``dout_least_mv``        the least DOUT minus DOUTB at the end of the read
+``wl5_early_mv``         the highest level of row 5's wordline between CLK
+                         falling after the write and CLK rising for the read
+``bl_at_wl5_mv``         the least of the four written bitlines BL0, BL4, BL8
+                         and BL12 when row 5's wordline first rises through
+                         half the supply after the write
+``select_margin_ps``     the time from WLD falling after the write to RS5
+                         rising, negative when RS5 rises first
+``precharge_margin_ps``  the time from WLD falling after the write to PREB
+                         falling, which starts precharge, negative when
+                         precharge starts first
+=======================  ====================================================
+
+You run one corner with ``tclsh scripts/read_run.tcl CORNER FOLDER --deck
+benches/write_then_read.sp``. You run the five corners, two ngspice jobs at
+a time, with
+
+::
+
+    tclsh scripts/write_then_other_row.tcl --control
+
+which writes each run to ``build/write_then_read/CORNER`` and exits with 1
+unless row 5 is kept and read correctly at every corner. ``make studies``
+runs it. The table gives the five runs of that command.
+
+=========  ========  =========  =========  =====  ==========  =====  ======  ======  ========
+Corner     Row 3     Row 5      Row 5 end  Kept   DOUT least  Read   Select  Pre-    BL at
+           least     least      (mV)              (mV)               (ps)    charge  WL5
+           (mV)      (mV)                                                    (ps)    (mV)
+=========  ========  =========  =========  =====  ==========  =====  ======  ======  ========
+tt         1200.0    1121.8     1200.0     1      1200.6      1      789.5   477.7   1248.4
+ss_hot     1079.9    1017.1     1080.0     1      1080.6      1      791.7   479.9   1120.3
+ff_cold    1320.0    1218.6     1320.0     1      1320.2      1      790.0   478.2   1376.2
+sf_cold    1080.0    1006.8     1080.0     1      1080.6      1      792.1   480.3   1124.0
+fs_hot     1320.0    1232.0     1320.0     1      1320.5      1      796.6   484.8   1371.4
+=========  ========  =========  =========  =====  ==========  =====  ======  ======  ========
+
+The runs are ``build/write_then_read/CORNER``. Row 3 is written, row 5 keeps
+its data and DOUT0 to DOUT3 return it at every corner. Row 5's wordline
+stays below 10.7 mV between the two cycles, and when it rises for the read
+the written bitlines stand 40 to 56 mV above the supply. The row selects
+change 5 gates after WLD falls and precharge starts 3 gates after it, as
+the control model's delays give.
+
+The five runs took 353.6 s of user CPU for 75 simulated ns, 4.7 CPU seconds
+a simulated ns, and 3 min 42 s of wall time with two jobs (``/usr/bin/time
+-v`` around the command above, pinned to six cores while other sessions'
+jobs shared the machine). That is twice the read bench's 2.50 CPU seconds a
+simulated ns on one core, and the cause was not looked into.
+
+Faults of the interlock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Two planted faults take the interlock out of a copy of the control model.
+``tests/faults/control_no_interlock.patch`` opens the input latches and
+starts precharge at CLK falling without waiting for WLD.
+``tests/faults/control_selects_early.patch`` only opens the latches, so
+that the row selects change while WLD is high and precharge still waits,
+as the cell-level bench's run with the selects let go does. Each fault ran
+in a copy of ``benches``, ``cells``, ``scripts`` and ``icsize`` in
+``build/faults/FAULT`` with
+
+::
+
+    patch -p1 -d build/faults/FAULT -i tests/faults/FAULT.patch
+    tclsh build/faults/FAULT/scripts/read_run.tcl CORNER build/faults/runs/FAULT_CORNER --deck build/faults/FAULT/benches/write_then_read.sp
+
+=====================  =======  ======  =======  ==========  ========  =========  =====  =====
+Fault                  Corner   Select  Pre-     Row 5's     BL at     Row 5      Kept   Read
+                                (ps)    charge   wordline    WL5       least
+                                        (ps)     (mV)        (mV)      (mV)
+=====================  =======  ======  =======  ==========  ========  =========  =====  =====
+control_no_interlock   ss_hot   -510.4  -822.2   1096.3      1053.4    1014.6     1      1
+control_no_interlock   tt       -257.5  -569.3   1216.9      1169.5    1118.9     1      1
+control_selects_early  ss_hot   -510.1  491.6    1095.3      -28.5     -1084.6    0      0
+control_selects_early  tt       -256.8  490.9    1215.9      -25.7     -1204.4    0      0
+=====================  =======  ======  =======  ==========  ========  =========  =====  =====
+
+With the selects let go, row 5's wordline opens fully after the write and
+stays open until WLD falls, about 257 ps later at tt and 510 ps at ss_hot.
+It opens on bitlines that the write left at -28.5 mV at ss_hot and that
+precharge does not yet restore. Row 5 flips and the read returns 0 on
+every bit. So the bench sees a flip.
+
+Without the whole interlock, row 5's wordline opens just as far, but row 5
+survives at both corners, with 1014.6 mV least at ss_hot against 1017.1 mV
+with the interlock in. Precharge then starts 3 gates after CLK falls, while
+the write driver still pulls the written bitlines low for another gate,
+and it has brought them back to 1053.4 mV at ss_hot and 1169.5 mV at tt
+when row 5's wordline rises. The cell-level bench found the same with both
+let go. The bench therefore does not catch the fault
+``control_no_interlock``, and it does not show that the precharge half of
+the interlock is needed. In that fault precharge and the write driver are
+both on for one gate, about 155 ps, and the current they then draw was not
+measured. ff_cold, sf_cold and fs_hot were not run with either fault.
+
+After a write, WEN and WSEL fall with WLEN, 4 gates after CLK falls, while
+WLD falls about 1.03 ns after CLK at tt and 1.28 ns at ss_hot, the
+faults' RS5 at 5 gates plus their select margins. The written row's wordline therefore closes on
+bitlines that no driver holds. Row 3 kept its data at every corner, 1079.9
+mV least at ss_hot.
+
+``tests/write_then_read.test`` runs the bench at ss_hot with the interlock
+and with each fault, two runs at a time. It checks that row 5 is kept and
+read with the interlock, that it flips on low bitlines with the selects let
+go, and that it survives on restored bitlines without the whole interlock,
+recording its least level. It also checks a missing deck, a missing cell,
+an unknown corner, a garbled, a missing and a doubled figure line, a
+verdict that is not 0 or 1, the script's report of the bench's stop when
+row 3 was not written, on a stand-in log, and the judgement of the five corners with a flip or a wrong DOUT at the
+first and at the last corner and with a failed run. Run alone under ``/usr/bin/time -v``, it took 206.4
+s of user CPU and 145 s of wall time.
+
 CI budget
 ---------
 
