@@ -594,8 +594,13 @@ recording its least level. It also checks a missing deck, a missing cell,
 an unknown corner, a garbled, a missing and a doubled figure line, a
 verdict that is not 0 or 1, the script's report of the bench's stop when
 row 3 was not written, on a stand-in log, and the judgement of the five corners with a flip or a wrong DOUT at the
-first and at the last corner and with a failed run. Run alone under ``/usr/bin/time -v``, it took 206.4
-s of user CPU and 145 s of wall time.
+first and at the last corner and with a failed run. Run alone under
+``/usr/bin/time -v``, it took 206.4 s of user CPU and 145 s of wall time.
+
+The bench's own stop ran once outside the tests, on a copy of the bench
+with D0 to D3 at VDD, which leaves row 3 at 1 (``build/write_one.sp``, run
+``build/write_one/tt``). It printed ``row3_least_mv`` of -1200 mV and that
+row 3 was not written, and ngspice exited with 1.
 
 CI budget
 ---------
