@@ -145,6 +145,17 @@ Second review
        five corners. With the row selects changing while the delayed enable
        is high, row 5 flips at the five corners. The guide to the swing
        budget describes the bench.
+       ``tclsh scripts/write_then_other_row.tcl --control`` runs
+       ``benches/write_then_read.sp`` on the whole schematic read path with
+       the control model, and row 5 keeps its data and reads 1 at the five
+       corners (runs ``build/write_then_read/CORNER``). With the row
+       selects let go in a copy of the control model
+       (``control_selects_early``) row 5 flips at ss_hot and tt. With the
+       whole interlock removed (``control_no_interlock``) it survives,
+       because precharge restores the bitlines first, and
+       ``case:control_no_interlock`` lists that the bench does not catch
+       it. The read path guide, Write then read another row, gives the
+       runs.
 
 You run the study of case 1 with ``make studies``, outside CI, or alone
 with ``tclsh tests/review_write_then_other_row.tcl``. It prints for each

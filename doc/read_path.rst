@@ -30,23 +30,23 @@ prints a line.
     python3 cells/read_path.py replica_column 4 27 > cells/replica_column.spice
     python3 cells/read_path.py read_path > cells/read_path.spice
 
-================  ===============================================================
-Cell              Contents
-================  ===============================================================
-``precharge``     two pMOS to VDD and an equalising pMOS for each column, on PREB
-``column_mux``    4:1 for one bit, pMOS pass gates to SAP and SAN for a read on
-                  RSELB, nMOS pass gates to WBL and WBLB for a write on WSEL
-``write_driver``  one a bit, an inverter and two NAND2, so that WBL follows DIN
-                  and WBLB its complement while WEN is high
-``wl_driver``     NAND2 and inverter, one a row and one for the replica wordline
-``replica_column``  4 active ``bitcell_replica`` cells on RWL and 27 held-off
-                  cells with their wordline on VSS, all on RBL and RBLB
-``detector``      skewed inverter on RBL, buffer, the SAE inverter, and the
-                  NAND2 that resets the array's wordline enable
-``start_delay``   a copy of the detector's chain with the same stages and load,
-                  between the reset NAND2 and the array's wordline drivers
-``read_path``     the whole block, with the four ``sense_amp`` cells of issue 10
-================  ===============================================================
+====================  ===============================================================
+Cell                  Contents
+====================  ===============================================================
+``precharge``         two pMOS to VDD and an equalising pMOS for each column, on PREB
+``column_mux``        4:1 for one bit, pMOS pass gates to SAP and SAN for a read on
+                      RSELB, nMOS pass gates to WBL and WBLB for a write on WSEL
+``write_driver``      one a bit, an inverter and two NAND2, so that WBL follows DIN
+                      and WBLB its complement while WEN is high
+``wl_driver``         NAND2 and inverter, one a row and one for the replica wordline
+``replica_column``    4 active ``bitcell_replica`` cells on RWL and 27 held-off
+                      cells with their wordline on VSS, all on RBL and RBLB
+``detector``          skewed inverter on RBL, buffer, the SAE inverter, and the
+                      NAND2 that resets the array's wordline enable
+``start_delay``       a copy of the detector's chain with the same stages and load,
+                      between the reset NAND2 and the array's wordline drivers
+``read_path``         the whole block, with the four ``sense_amp`` cells of issue 10
+====================  ===============================================================
 
 The replica column's counts are those of the swing budget, 4 active and
 27 held-off cells, and are set in the ``Makefile`` as ``REPLICA_ACTIVE`` and
@@ -64,23 +64,23 @@ nMOS stays at IC 85, because it sets the trip point. The sheet prints the
 current each edge asks for against the row's current, and the gate drive
 left at VDD, 9.4 mV for the pMOS and 6.6 mV for the nMOS.
 
-==========  ======  ======  ======  =========================================
-Device      Type    W (um)  L (um)  Use
-==========  ======  ======  ======  =========================================
-MPRE        pmos    1.38    0.13    precharge, 150 uA
-MEQ         pmos    0.46    0.13    equalise, 50 uA
-MREAD       pmos    0.92    0.13    read pass gate, 100 uA
-MWRITE      nmos    1.22    0.13    write pass gate, 300 uA
-MWDN        nmos    2.43    0.13    write driver NAND2 stack, 600 uA
-MWDP        pmos    0.92    0.13    write driver NAND2 pull-up, 100 uA
+==========  ======  =========  ======  ========================================
+Device      Type    W (um)     L (um)  Use
+==========  ======  =========  ======  ========================================
+MPRE        pmos    1.38       0.13    precharge, 150 uA
+MEQ         pmos    0.46       0.13    equalise, 50 uA
+MREAD       pmos    0.92       0.13    read pass gate, 100 uA
+MWRITE      nmos    1.22       0.13    write pass gate, 300 uA
+MWDN        nmos    2.43       0.13    write driver NAND2 stack, 600 uA
+MWDP        pmos    0.92       0.13    write driver NAND2 pull-up, 100 uA
 MDINP/N     both    0.28/0.15  0.13    data inverter, 30 uA
 MNANDP/N    both    0.92/0.81  0.13    wordline and reset NAND2
 MWLP/N      both    3.69/1.62  0.13    wordline inverter, 400 uA
-MDETP       pmos    1.84    0.13    detector, strong side
-MDETN       nmos    0.22    0.50    detector, weak side
+MDETP       pmos    1.84       0.13    detector, strong side
+MDETN       nmos    0.22       0.50    detector, weak side
 MBUFP/N     both    0.92/0.41  0.13    sense-enable buffer
 MSAEP/N     both    3.69/0.81  0.13    SAE inverter, 400 uA
-==========  ======  ======  ======  =========================================
+==========  ======  =========  ======  ========================================
 
 Ports
 -----
@@ -531,8 +531,8 @@ the control model's delays give.
 
 The five runs took 353.6 s of user CPU for 75 simulated ns, 4.7 CPU seconds
 a simulated ns, and 3 min 42 s of wall time with two jobs (``/usr/bin/time
--v`` around the command above, pinned to six cores while other sessions'
-jobs shared the machine). That is twice the read bench's 2.50 CPU seconds a
+-v`` around the command above, pinned to six cores while other jobs of
+this project shared the machine). That is twice the read bench's 2.50 CPU seconds a
 simulated ns on one core, and the cause was not looked into.
 
 Faults of the interlock
