@@ -43,7 +43,8 @@ namespace eval sa_speed {
         MQB3 DOUTB ON VSS VSS MQN
         MQB4 DOUTB DOUT VSS VSS MQN
     }
-    variable double_tail [concat {
+    # Input stage of both double-tail forms, with SAE inverted for the latch
+    variable input_stage {
         MT TAIL SAE VSS VSS MT
         M1 DP INP TAIL VSS M1
         M2 DN INN TAIL VSS M1
@@ -51,6 +52,8 @@ namespace eval sa_speed {
         MR2 DN SAE VDD VDD MR
         MIP SAEB SAE VDD VDD MIP
         MIN SAEB SAE VSS VSS MIN
+    }
+    variable double_tail [concat $input_stage {
         MU LT SAEB VDD VDD MU
         MS1 ON DP VSS VSS MS
         MS2 OP DN VSS VSS MS
@@ -59,14 +62,7 @@ namespace eval sa_speed {
         MK1 ON OP LT VDD MK
         MK2 OP ON LT VDD MK
     } $nor_latch]
-    variable pmos_latch [concat {
-        MT TAIL SAE VSS VSS MT
-        M1 DP INP TAIL VSS M1
-        M2 DN INN TAIL VSS M1
-        MR1 DP SAE VDD VDD MR
-        MR2 DN SAE VDD VDD MR
-        MIP SAEB SAE VDD VDD MIP
-        MIN SAEB SAE VSS VSS MIN
+    variable pmos_latch [concat $input_stage {
         MX1 LA DP VDD VDD MX
         MX2 LB DN VDD VDD MX
         MK1 ON OP LA VDD MK
