@@ -392,11 +392,11 @@ The StrongARM a is the best of them at fs_hot, and its 12.76 mV there is
 fallen to the threshold of the switches MS. With the inputs at VDD the
 tail node sits near 0.5 V, so DP meets it while the switches still
 conduct, and the difference of DP and DN collapses. A probe of the same
-sizing with a 10 mV input, run by hand and not part of the script, found
+sizing with a 10 mV input, run once outside the script and not kept, found
 2.7 mV between DP and DN at tt when DP had fallen to 0.45 V, a gain of
 0.27, so the latch's own mismatch is not divided but multiplied. Attempt
 c lets DP and DN act through pMOS while the pair is still saturated. The
-same hand probe found 28.2 mV between them at tt when DP had fallen by
+same kind of probe found 28.2 mV between them at tt when DP had fallen by
 0.4 V, a gain of 2.8, and 1.6 at fs_hot. Its latch then waits on the weak
 tail to pull DP and DN further, and it decides late, after that
 difference has collapsed too, so it is slow and matches worst.

@@ -1,12 +1,5 @@
 # Sense amplifier variants
 
-# Usage: tclsh scripts/sa_variants.tcl
-# Runs the offset bench with 16 samples, seeds 201 to 216, at tt and
-# fs_hot, and the resolution bench at ss_hot, on the committed schematic
-# and on variants of it that change one group's size. It shows the trade
-# of the offset against speed that the sheet's sizes sit on, and judges
-# nothing. Outside CI; make studies runs it.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sa_offset.tcl]
 

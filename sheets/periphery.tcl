@@ -1,23 +1,19 @@
 # Read-path periphery
 
-# Every device of the periphery is a switch or a logic gate that works at
-# full gate drive, so each row is sized for the current it must carry with
-# VGS at VDD at ss_hot, the weakest corner. Run the sheet with --corner
-# ss_hot. At that corner a pMOS at IC 58 and an nMOS at IC 60 need a VGS of
-# about VDD, 1.07 V. A device in a stack of two is given twice the current
-# of the stack. The detector's weak nMOS stays at IC 85, because it sets
-# the trip point that the detector's own sheet fits.
-#
-# The loads are estimates until the read bench measures them.
-#   C_BL  selected bitline, 18.8 fF of the extracted column, 7 to 14 fF of
-#         the sense-amplifier input, 3 fF of precharge and multiplexer
-#   C_WL  wordline of 16 cells, 18 fF of wiring from the extracted tile
-#         and 32 access gates of 0.15/0.5 um
-#   C_SAE four sense-amplifier tails and the wiring under them
+# Set the supply of ss_hot, the corner this sheet is run at
 figure VDD V {1.08}
+
+# Estimate the loads
+# C_BL is 18.8 fF of the extracted column, 7 to 14 fF of the amplifier's
+# input and 3 fF of precharge and multiplexer. C_WL is 18 fF of wiring and
+# 32 access gates of 0.15/0.5 um. C_SAE is four amplifier tails and wiring.
 figure C_BL fF {32e-15}
 figure C_WL fF {37e-15}
 figure C_SAE fF {20e-15}
+
+# Size every switch and gate at full gate drive
+# A pMOS at IC 58 and an nMOS at IC 60 need a VGS of about 1.07 V at
+# ss_hot. A device in a stack of two carries twice the stack's current.
 
 # Precharge and equalise, one set a column
 device MPRE pmos 150u 58 0.13u
@@ -41,6 +37,8 @@ device MWLP pmos 400u 58 0.13u
 
 # Detector, a skewed inverter with a strong pMOS and a long weak nMOS, so
 # that it trips high, and the sense-enable buffer behind it
+# The weak nMOS stays at IC 85, because it sets the trip point that the
+# detector's own sheet fits.
 device MDETP pmos 200u 58 0.13u
 device MDETN nmos 20u 85 0.5u
 device MBUFN nmos 100u 60 0.13u

@@ -1,11 +1,5 @@
 # Double-tail latch comparator study
 
-# A study of the sense amplifier's speed, not drawn. The input stage
-# integrates on DP and DN, precharged to VDD, with its own tail MT. The
-# latch has its own pMOS tail MU, on while SAE is high, and switches MS
-# that hold ON and OP low until DP and DN have fallen. A NOR2 SR latch
-# takes ON and OP.
-
 # Input stage: tail, pair in four fingers, precharge of DP and DN
 device MT nmos 200u 63.14 0.13u
 device M1 nmos 100u 17.14 0.5u -fingers 4

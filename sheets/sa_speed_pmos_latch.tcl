@@ -1,11 +1,5 @@
 # Double-tail comparator with a pMOS-input latch, study
 
-# A study of the sense amplifier's speed, not drawn. The input stage is
-# that of the double-tail comparator with a weaker tail, so that the pair
-# keeps a low VEFF. DP and DN drive the latch through pMOS MX, which
-# conduct once DP and DN have fallen by a pMOS threshold, while the pair
-# is still saturated. Switches on SAEB hold ON and OP low in reset.
-
 # Input stage: tail, pair in four fingers, precharge of DP and DN
 device MT nmos 100u 52.62 0.13u
 device M1 nmos 50u 8.571 0.5u -fingers 4

@@ -1,9 +1,5 @@
 # Fast StrongARM study
 
-# A study of the sense amplifier's speed, not drawn. The tail is strong,
-# the pair short and wide, and the latch pairs keep an area that holds
-# their mismatch. The currents are those at tt when the tail turns on.
-
 # Tail at VGS near VDD
 device MT nmos 400u 63.14 0.13u
 

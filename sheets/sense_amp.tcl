@@ -1,8 +1,5 @@
 # StrongARM sense amplifier
 
-# The ICs below were chosen again when the records took IC n0/n, so that
-# every device keeps the width its offset and resolution runs were made on.
-
 # Input pair, four fingers a device for the ABBA row
 device M1 nmos 40u 24.86 1u -fingers 4
 

@@ -1,11 +1,5 @@
 # Guard-ring check cases
 
-# Run as: klayout -zz -r tests/cases/guard_ring_cases.py -rd out=FOLDER
-# Writes one small GDS a case into FOLDER, each holding a cell named case.
-# Each case puts one nMOS, one pMOS or both in tie rings drawn like the
-# sense amplifier's, and changes one thing. The ring contacts stand 0.4 um
-# apart unless a case says otherwise.
-
 import os
 import sys
 
