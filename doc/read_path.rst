@@ -147,8 +147,8 @@ Read bench
 
 ``benches/read.sp`` runs nine reads on ``read_path`` with a 7 ns clock,
 high for 5 ns. The high phase is that long because SAE stays up only while
-CLK is high, and the sense amplifier takes 2.2 ns from SAE to DOUT at
-ss_hot. With the first pass's 2 ns clock, high for 1.2 ns, precharge reset
+CLK is high, and the sense amplifier takes 2.66 ns from SAE to DOUT at
+ss_hot, so that DOUT settles 4.34 ns after CLK rises there. With the first pass's 2 ns clock, high for 1.2 ns, precharge reset
 the amplifier 0.5 ns after SAE rose at tt, before it had decided, and DOUT
 never changed. The 2 ns low phase lets the control's latches settle at 5
 gates and precharge restore the bitlines at ss_hot. The specification
