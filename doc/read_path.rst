@@ -416,8 +416,8 @@ ps (ss_hot) earlier, about the chain's 135 to 324 ps less the bypass
 inverter, and the swing grows by 103 to 153 mV, past the 250 mV row at
 every corner. With ``start_delay`` the copy follows the chain within 5 to
 19 ps, so the chain's own delay drops out of the swing. Clock to DOUT
-moves by 4 ps or less at ff_cold, sf_cold and tt, and by 25 and 26 ps at
-ss_hot and fs_hot. The read energy is 13 to 18% lower without
+moves by 5 ps or less at ff_cold, sf_cold and tt, and by 25 and 26 ps at
+ss_hot and fs_hot. The read energy is 14 to 16% lower without
 ``start_delay``, because it carries four dummy sense amplifiers.
 
 The fault ``replica_load_cut`` cuts the replica to its 4 active and 2
