@@ -31,9 +31,9 @@ First review
        and 15.1 uA at ss_hot (Bit cell, run ``signoff run
        signoff/read_path.toml``).
      - The cell sizing is built and measured by the ``bitcell`` bench. The
-       ``read`` bench on the schematic ``read_path`` gives 128.8 to 182.1
+       ``read`` bench on the schematic ``read_path`` gives 127.0 to 181.7
        mV at the five corners (``tclsh scripts/read_run.tcl CORNER
-       build/final/CORNER``), and the swing with and without
+       build/merged/CORNER``), and the swing with and without
        ``start_delay`` is compared in the read path guide, Studies. The
        layout is not drawn yet (``read_path:spec:bl_swing_min``,
        ``read_path:spec:bl_swing_max``, ``cell:start_delay``).
@@ -89,12 +89,10 @@ First review
        bench on the schematic ``read_path``, 64 ns, takes 149 to 158 s of
        one core at four corners, 2.3 to 2.5 s a simulated ns (runs
        ``build/final/CORNER`` of ``scripts/read_run.tcl``), and 2.50 CPU
-       seconds a simulated ns at tt on one core. Signoff's faults check
-       alone took 1739 s with ``-j 2``. The whole ``.ci/run`` has not been
-       timed on 2 cores with the read rows in, and the extracted read path
-       is not built (``cell:read_path``).
-       The OTA comparison in ``make test`` (``tclsh scripts/ota_compare.tcl``)
-       took 18.3 s. The CI budget table below gives what was timed.
+       seconds a simulated ns at tt on one core. The whole ``.ci/run``
+       took 47 min 32 s on 2 cores with the read rows in, and the extracted
+       read path is not built yet (``cell:read_path``). The CI budget
+       below gives what was timed.
 
    * - 7
      - A layout fault could void the read bench, because only ports were
