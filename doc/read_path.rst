@@ -327,6 +327,29 @@ Every miss below is listed in ``signoff/pending``.
   pass gate still on, so it includes the amplifier's charge into the
   bitline through its pair.
 
+At the crossings
+----------------
+
+The crossings of the specification's ranges, ss_cold (ss, 1.08 V, -40 C),
+ff_hot_low (ff, 1.08 V, 125 C) and sf_hot (sf, 1.08 V, 125 C), run outside
+CI. Each is one run of ``tclsh scripts/read_run.tcl CROSSING
+build/merged/CROSSING``.
+
+==================  ==============  ==============  ==============
+Figure              ss_cold         ff_hot_low      sf_hot
+==================  ==============  ==============  ==============
+bl_swing_mv         150.7 to 159.0  119.1 to 129.4  126.1 to 132.0
+clk_to_q_ns         3.601           3.445           3.737
+kickback_mv         93.1            119.1           76.1
+read_energy_fj      1427            1485            1299
+sae_delay_ns        1.597 to 1.602  1.281 to 1.282  1.463 to 1.465
+==================  ==============  ==============  ==============
+
+The swing stays inside the plan's 90 to 200 mV at the three crossings,
+least at ff_hot_low. Clock to DOUT misses 2.5 ns at all three, as it does
+at four of the five corners, and ss_hot stays the worst point at 4.341
+ns. Every read returns its data.
+
 Swing at each corner
 --------------------
 
