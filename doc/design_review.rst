@@ -148,7 +148,7 @@ Second review
        the control model, and row 5 keeps its data and reads 1 at the five
        corners (runs ``build/write_then_read/CORNER``). With the row
        selects let go in a copy of the control model
-       (``control_selects_early``) row 5 flips at ss_hot and tt. With the
+       (``control_selects_early``) row 5 flips at the five corners. With the
        whole interlock removed (``control_no_interlock``) it survives,
        because precharge restores the bitlines first, and
        ``case:control_no_interlock`` lists that the bench does not catch

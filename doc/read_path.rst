@@ -580,29 +580,40 @@ Fault                  Corner   Select  Pre-     Row 5's     BL at     Row 5    
                                 (ps)    charge   wordline    WL5       least
                                         (ps)     (mV)        (mV)      (mV)
 =====================  =======  ======  =======  ==========  ========  =========  =====  =====
-control_no_interlock   ss_hot   -510.4  -822.2   1096.3      1053.4    1014.6     1      1
 control_no_interlock   tt       -257.5  -569.3   1216.9      1169.5    1118.9     1      1
-control_selects_early  ss_hot   -510.1  491.6    1095.3      -28.5     -1084.6    0      0
+control_no_interlock   ss_hot   -510.4  -822.2   1096.3      1053.4    1014.6     1      1
+control_no_interlock   ff_cold  -120.3  -432.1   1277.2      1294.8    1218.6     1      1
+control_no_interlock   sf_cold  -339.0  -650.8   1102.9      1064.4    1002.7     1      1
+control_no_interlock   fs_hot   -239.4  -551.2   1332.3      1281.4    1229.5     1      1
 control_selects_early  tt       -256.8  490.9    1215.9      -25.7     -1204.4    0      0
+control_selects_early  ss_hot   -510.1  491.6    1095.3      -28.5     -1084.6    0      0
+control_selects_early  ff_cold  -120.1  477.4    1255.1      -24.4     -1323.4    0      0
+control_selects_early  sf_cold  -338.5  474.5    1100.6      -23.3     -1085.0    0      0
+control_selects_early  fs_hot   -239.6  494.1    1337.8      -29.8     -1322.6    0      0
 =====================  =======  ======  =======  ==========  ========  =========  =====  =====
 
+The tt and ss_hot runs were made in ``build/faults`` as above. The
+ff_cold, sf_cold and fs_hot runs were made later with the same patch and
+the same command, in a copy outside the work tree.
+
 With the selects let go, row 5's wordline opens fully after the write and
-stays open until WLD falls, about 257 ps later at tt and 510 ps at ss_hot.
-It opens on bitlines that the write left at -28.5 mV at ss_hot and that
+stays open until WLD falls, 120 ps later at ff_cold to 510 ps at ss_hot.
+It opens on bitlines that the write left 23 to 30 mV below ground and that
 precharge does not yet restore. Row 5 flips and the read returns 0 on
-every bit. So the bench sees a flip.
+every bit at the five corners. So the bench sees a flip.
 
 Without the whole interlock, row 5's wordline opens just as far, but row 5
-survives at both corners, with 1014.6 mV least at ss_hot against 1017.1 mV
-with the interlock in. Precharge then starts 3 gates after CLK falls, while
-the write driver still pulls the written bitlines low for another gate,
-and it has brought them back to 1053.4 mV at ss_hot and 1169.5 mV at tt
-when row 5's wordline rises. The cell-level bench found the same with both
+survives at the five corners, with 1002.7 mV least at sf_cold against
+1006.8 mV with the interlock in, and 1014.6 mV at ss_hot against 1017.1 mV.
+Precharge then starts 3 gates after CLK falls, while the write driver still
+pulls the written bitlines low for another gate, and it has brought them
+back to 1053.4 mV at ss_hot and 1064.4 mV at sf_cold when row 5's wordline
+rises. The cell-level bench found the same with both
 let go. The bench therefore does not catch the fault
 ``control_no_interlock``, and it does not show that the precharge half of
 the interlock is needed. In that fault precharge and the write driver are
 both on for one gate, about 155 ps, and the current they then draw was not
-measured. ff_cold, sf_cold and fs_hot were not run with either fault.
+measured.
 
 After a write, WEN and WSEL fall with WLEN, 4 gates after CLK falls, while
 WLD falls about 1.03 ns after CLK at tt and 1.28 ns at ss_hot, the
