@@ -74,7 +74,8 @@ precharge and multiplexer      11.0 fF          estimate of the precharge and eq
 replica precharge              0.6 fF           estimate
 one replica cell               column / 16      the column figure, edge lines included
 detector input                 3.52 to 3.77 fF  detector bench, AC with RBL at VDD
-t_chain - t_start              0 ps             not measured yet
+t_chain - t_start              0 ps             left at zero, the read bench gives 5 to
+                                                19 ps (Results)
 =============================  ===============  ==========================================
 
 The column figures and read currents are those of the bit cell guide. The
