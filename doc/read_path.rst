@@ -192,7 +192,10 @@ the control model as ``$ROOT/benches/control.cir``.
 You run the bench outside signoff with
 ``tclsh scripts/read_run.tcl CORNER FOLDER``. ``--standin`` takes the
 stand-in sense amplifier of ``tests/cases/sense_amp_standin.spice``, a
-StrongARM with a 3/1 um pair that is not sized by a sheet.
+StrongARM with a 3/1 um pair and an SR latch of two NAND2. It has the
+signed-off cell's ports, is not sized by a sheet and is never part of the
+read path's netlist. The bench ran on it before the sense amplifier was
+signed off.
 ``--sense-amp PATH`` takes the ``sense_amp`` subcircuit of another
 netlist, as the sense amplifier's speed study does.
 ``--no-start-delay``, ``--active`` and ``--held-off`` write the variants

@@ -1,8 +1,5 @@
 * Stand-in sense amplifier for the read bench
-* Used only while cells/sense_amp.spice of issue 10 is not merged. It has
-* that cell's ports and a StrongARM latch with an SR latch of two NAND2,
-* with a 3/1 um input pair as the design review assumed. It is not sized
-* by a sheet and is never part of the read path's netlist.
+
 .subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XIN1 X1 INP TAIL VSS sg13_lv_nmos w=3u l=1u ng=1
