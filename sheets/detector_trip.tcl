@@ -1,8 +1,6 @@
 # Replica bitline detector, trip point
 
 # Set the skewed inverter at its trip point
-# ID and the ICs are those at which the drawn widths of XDETP and XDETN,
-# 1.84 and 0.22 um, give VGS that add up to the 1.2 V supply at tt.
 device MP pmos 11.65u 4.464 0.13u
 device MN nmos 11.65u 50.89 0.5u
 
