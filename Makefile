@@ -127,6 +127,7 @@ studies:
 	tclsh scripts/gate_chain.tcl 1 2 3 4 6 8
 	tclsh scripts/write_then_other_row.tcl
 	tclsh scripts/write_then_other_row.tcl --control
+	tclsh scripts/read_leakage.tcl
 	tclsh scripts/sa_variants.tcl
 	tclsh scripts/sa_speed.tcl
 

@@ -476,6 +476,38 @@ replica does (Swing budget, Results). Signoff's faults check, ``signoff
 run signoff/read_path.toml --only faults -j 2``, runs the planted 6-cell
 fault at the five corners in its copy and catches it.
 
+The last study asks how much the other cells of a column take from the
+swing through their access devices' leakage. In the checkerboard half of
+them leak on each bitline, so their currents mostly cancel.
+``tclsh scripts/read_leakage.tcl`` runs the read bench at the five corners
+on the checkerboard and on two patterns that it writes from
+``benches/read.sp``. In ``against_row0`` rows 1 to 14 hold the data of
+row 15, so that a read of row 0 sees fourteen cells of the opposite data
+beside row 15's. In ``against_row15`` they hold the data of row 0. Rows 0
+and 15 keep their data, and so do the columns, so neighbouring columns
+still hold opposite data. The study exits with 1 when a read falls below
+the 60 mV row or a run fails, and ``tests/read_leakage.test`` checks the
+written patterns, the picking of the least swing of each row in both
+orders, 59.9 and 60.0 mV, and a missing, garbled or unsettled run. The
+runs are ``build/read_leakage/PATTERN/CORNER``, four jobs at a time.
+
+=========  ==================  ==================  ==================
+Corner     Checkerboard, rows  against_row0,       against_row15,
+           0 and 15 (mV)       row 0 (mV)          row 15 (mV)
+=========  ==================  ==================  ==================
+tt         152.3, 152.3        152.3               152.3
+ss_hot     159.5, 153.1        159.4               152.9
+ff_cold    154.6, 154.6        154.6               154.6
+sf_cold    127.0, 127.2        127.0               127.2
+fs_hot     167.3, 167.5        165.1               165.3
+=========  ==================  ==================  ==================
+
+Each figure is the least swing of the reads of that row over the four
+bits. The opposite data costs at most 2.2 mV, at fs_hot, and 0.2 mV or
+less at the other corners. The checkerboard figures equal those of the
+Results section. The leakage is therefore not a term of the swing budget
+at 16 rows.
+
 Write then read another row
 ---------------------------
 

@@ -32,7 +32,8 @@ On a fresh machine of the project's kind, two commands do all the set-up.
     make test       # unit tests, the whole sign-off run and the project's checks
     make tech       # extracts the technology records again, one a corner
     make crossings  # runs the bit cell bench at the crossings, outside CI
-    make studies    # runs the design review's studies, the sense
+    make studies    # runs the design review's studies, the read path's
+                    # case 1 and leakage studies, and the sense
                     # amplifier's variants and speed study, outside CI
 
 `.ci/run` runs `make test` with an empty HOME and prints the open items.
