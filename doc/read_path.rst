@@ -489,7 +489,8 @@ still hold opposite data. The study exits with 1 when a read falls below
 the 60 mV row or a run fails, and ``tests/read_leakage.test`` checks the
 written patterns, the picking of the least swing of each row in both
 orders, 59.9 and 60.0 mV, and a missing, garbled or unsettled run. The
-runs are ``build/read_leakage/PATTERN/CORNER``, four jobs at a time.
+runs are ``build/read_leakage/PATTERN/CORNER``, four jobs at a time, and
+``make studies`` runs the study.
 
 =========  ==================  ==================  ==================
 Corner     Checkerboard, rows  against_row0,       against_row15,
