@@ -355,12 +355,23 @@ with the read rows of issue 11, commit 5abbd62  2           signoff     1226 s
 with the read rows of issue 11, commit 5abbd62  2           own checks  about 130 s
 with the read rows of issue 11, commit 5abbd62  2           whole run   47 min 32 s,
                                                                         4606 s of CPU
+with case 1 on the control model, ab95846       2           unit tests  379 s
+with case 1 on the control model, ab95846       2           signoff     1341 s
+                                                            spec
+with case 1 on the control model, ab95846       2           signoff     1058 s
+                                                            faults
+with case 1 on the control model, ab95846       2           own checks  90 s
+with case 1 on the control model, ab95846       2           whole run   48 min 27 s,
+                                                                        4735 s of CPU
 ==============================================  ==========  ==========  ==============
 
 The 6-core run of commit 1817a22 stopped in the own checks on a fault of
 the swing script that was mended after it. The 2-core run of commit
 5abbd62 passed with 396 tests, SIGNOFF OPEN only on listed rows and every
-fault caught, 12 minutes inside the 60-minute limit. The read bench takes
+fault caught, 12 minutes inside the 60-minute limit. The 2-core run of
+commit ab95846 passed with 422 tests and the same sign-off result, in 48
+min 27 s. Its unit tests took 195 s more than before, most of it the three
+runs of the write-then-read bench at ss_hot, two at a time. The read bench takes
 2.50 s of one core a simulated ns at tt. Signoff runs it at the five
 corners in its spec step, and the ``replica_load_cut`` fault runs it again
 at the five corners on one core, 1085 s of the faults step. The offset
