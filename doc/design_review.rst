@@ -370,8 +370,9 @@ the swing script that was mended after it. The 2-core run of commit
 5abbd62 passed with 396 tests, SIGNOFF OPEN only on listed rows and every
 fault caught, 12 minutes inside the 60-minute limit. The 2-core run of
 commit ab95846 passed with 422 tests and the same sign-off result, in 48
-min 27 s. Its unit tests took 195 s more than before, most of it the three
-runs of the write-then-read bench at ss_hot, two at a time. The read bench takes
+min 27 s. Its unit tests took 195 s more than before. They now include three
+runs of the write-then-read bench at ss_hot, two at a time, each about 90
+s of one core when run alone. The read bench takes
 2.50 s of one core a simulated ns at tt. Signoff runs it at the five
 corners in its spec step, and the ``replica_load_cut`` fault runs it again
 at the five corners on one core, 1085 s of the faults step. The offset
