@@ -45,14 +45,19 @@ def read(path, fail, hint, types=None):
     return rows
 
 
-def shape(row, fail):
-    """Return (width, length) in um; the finger is snapped back to the grid."""
+def finger(row, fail):
+    """Return the finger width in um, snapped back to the grid."""
     # The params file keeps W to four digits, which can put a finger off
     # the 10 nm grid that icsize snapped it to.
     fingers = row["fingers"]
     if fingers < 1:
         fail(f"a row has {fingers} fingers")
-    finger = round(row["W"] * 1e6 / fingers / GRID_UM) * GRID_UM
-    if finger < 0.15 - 1e-9 or finger > 5 + 1e-9:
-        fail(f"a finger of {finger:.2f} um is outside 0.15 to 5 um")
-    return fingers * finger, row["L"] * 1e6
+    width = round(row["W"] * 1e6 / fingers / GRID_UM) * GRID_UM
+    if width < 0.15 - 1e-9 or width > 5 + 1e-9:
+        fail(f"a finger of {width:.2f} um is outside 0.15 to 5 um")
+    return width
+
+
+def shape(row, fail):
+    """Return (width, length) in um, the width that of the snapped fingers."""
+    return row["fingers"] * finger(row, fail), row["L"] * 1e6

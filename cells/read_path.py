@@ -31,16 +31,9 @@ class Sizes:
             self.shape(row)
 
     def shape(self, row):
-        """Return (width, length, fingers) in um; the finger is snapped back to the grid."""
-        # The params file keeps W to four digits, which can put a finger off
-        # the 10 nm grid that icsize snapped it to.
-        fingers = self.rows[row]["fingers"]
-        if fingers < 1:
-            fail(f"{self.path}: row {row} has {fingers} fingers")
-        finger = round(self.rows[row]["W"] * 1e6 / fingers / icsize_params.GRID_UM) * icsize_params.GRID_UM
-        if finger < 0.15 - 1e-9 or finger > 5 + 1e-9:
-            fail(f"{self.path}: row {row} has a finger of {finger:.2f} um, outside 0.15 to 5 um")
-        return fingers * finger, self.rows[row]["L"] * 1e6, fingers
+        """Return (width, length, fingers), width and length in um."""
+        width, length = icsize_params.shape(self.rows[row], lambda message: fail(f"{self.path}: row {row}: {message}"))
+        return width, length, self.rows[row]["fingers"]
 
     def device(self, name, row, drain, gate, source):
         """Return one device line; the bulk is VSS for nmos and VDD for pmos."""

@@ -95,15 +95,8 @@ def shape(rows, name):
     if name not in rows:
         c.fail(f"layout: the parameters have no row {name}")
     row = rows[name]
-    fingers = row["fingers"]
-    if fingers < 1:
-        c.fail(f"layout: row {name} has {fingers} fingers")
-
-    # Snap the finger back to the grid that icsize snapped it to
-    finger = round(row["W"] * 1e6 / fingers / 0.01) * 0.01
-    if finger < 0.15 - 1e-9 or finger > 5 + 1e-9:
-        c.fail(f"layout: row {name} has a finger of {finger:.2f} um, outside 0.15 to 5 um")
-    return row["type"], finger, row["L"] * 1e6, fingers
+    finger = c.icsize_params.finger(row, lambda message: c.fail(f"layout: row {name}: {message}"))
+    return row["type"], finger, row["L"] * 1e6, row["fingers"]
 
 
 def block(rows, device, fingers, start):
