@@ -354,7 +354,9 @@ Each attempt is a study sheet, sized at tt. The script writes each
 netlist to ``build/sa_speed/TAG.spice``, fails on a finger above 5 um or a
 pair above 6 um2, and runs the offset bench with 16 samples, seeds 201 to
 216, at tt and fs_hot, and the resolution bench at ss_hot, as
-``scripts/sa_variants.tcl`` does.
+``scripts/sa_variants.tcl`` does. ``tests/sa_speed.test`` checks the
+netlist of attempt a, fingers of 5.00 and 5.01 um, pairs of 6.00 and 6.01
+um2, a form that asks for a row the sheet lacks, and a missing sheet.
 
 =====  ===================================  =============================
 Tag    Form                                 Sheet

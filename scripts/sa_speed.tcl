@@ -81,37 +81,48 @@ namespace eval sa_speed {
     }
 }
 
+# Fail on a device whose fingers are wider than the limit
+proc sa_speed::check_finger {sheet device width fingers} {
+    variable finger_limit
+    if {$width / $fingers > $finger_limit * (1 + 1e-9)} {
+        error "sa_speed: $device of $sheet has fingers of [format %.2f [expr {$width / $fingers * 1e6}]] um"
+    }
+}
+
+# Fail on a pair whose summed W L is above the limit
+proc sa_speed::check_area {sheet area} {
+    variable area_limit
+    if {$area > $area_limit * (1 + 1e-9)} {
+        error "sa_speed: the pair of $sheet has [format %.2f [expr {$area * 1e12}]] um2, above 6 um2"
+    }
+}
+
 # Return the netlist of a form from a sheet evaluated at tt
 proc sa_speed::netlist {root sheet form} {
-    variable finger_limit
-    variable area_limit
     set record [file join $root tech sg13g2_lv_tt.tcl]
-    set result [icsize::evaluate_sheet [icsize::read_sheet [file join $root sheets $sheet.tcl] $record]]
+    set result [icsize::evaluate_sheet [icsize::read_sheet $sheet $record]]
     set params [icsize::params $result]
-    set lines [list "* Sense amplifier study, $sheet" \
-                   "* Written by scripts/sa_speed.tcl from sheets/$sheet.tcl at tt." \
+    set name [file tail $sheet]
+    set lines [list "* Sense amplifier study, $name" \
+                   "* Written by scripts/sa_speed.tcl from $name at tt." \
                    ".subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS"]
     set area 0
     foreach {device drain gate source bulk row} [set [namespace current]::$form] {
         if {![dict exists $params $row]} {
-            error "sa_speed: sheet $sheet has no row $row"
+            error "sa_speed: sheet $name has no row $row"
         }
         set shape [dict get $params $row]
         set width [dict get $shape W]
         set length [dict get $shape L]
         set fingers [dict get $shape fingers]
-        if {$width / $fingers > $finger_limit * (1 + 1e-9)} {
-            error "sa_speed: $device of $sheet has fingers of [format %.2f [expr {$width / $fingers * 1e6}]] um"
-        }
+        check_finger $name $device $width $fingers
         if {$gate in {INP INN}} {
             set area [expr {$area + $width * $length}]
         }
         lappend lines [format "X%s %s %s %s %s sg13_lv_%s w=%.2fu l=%gu ng=%d" $device $drain $gate $source $bulk \
                            [dict get $shape type] [expr {$width * 1e6}] [expr {$length * 1e6}] $fingers]
     }
-    if {$area > $area_limit * (1 + 1e-9)} {
-        error "sa_speed: the pair of $sheet has [format %.2f [expr {$area * 1e12}]] um2, above 6 um2"
-    }
+    check_area $name $area
     lappend lines ".ends sense_amp"
     return [list [join $lines \n] [expr {$area * 1e12}]]
 }
@@ -220,7 +231,7 @@ proc sa_speed::run {root} {
     # Run each attempt and the signed-off schematic
     set rows [list signed-off "this design" [file join $root cells sense_amp.spice] 5.68]
     foreach {tag label sheet form} $attempts {
-        lassign [netlist $root $sheet $form] text area
+        lassign [netlist $root [file join $root sheets $sheet.tcl] $form] text area
         set path [file join $root build sa_speed $tag.spice]
         file mkdir [file dirname $path]
         set channel [open $path w]
@@ -241,7 +252,9 @@ proc sa_speed::run {root} {
     puts [format "sa_speed: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-if {[catch {sa_speed::run $root} message]} {
-    puts stderr "sa_speed: $message"
-    exit 1
+if {[info script] eq $::argv0} {
+    if {[catch {sa_speed::run $root} message]} {
+        puts stderr "sa_speed: $message"
+        exit 1
+    }
 }
