@@ -201,6 +201,6 @@ proc leakage::main {root arguments} {
     return [judge $results]
 }
 
-if {[info script] eq $::argv0} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     exit [leakage::main $leakage_root $argv]
 }

@@ -252,7 +252,7 @@ proc sa_speed::run {root} {
     puts [format "sa_speed: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-if {[info script] eq $::argv0} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {sa_speed::run $root} message]} {
         puts stderr "sa_speed: $message"
         exit 1
