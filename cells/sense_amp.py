@@ -8,8 +8,10 @@ sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 import icsize_params  # noqa: E402
 
 # Devices drawn from each row: name, drain, gate, source, bulk
-# The SR latch takes OP and ON on the nMOS next to VSS, so that the load on
-# OP and ON does not depend on the state that the latch holds.
+# The equalisers ME1 and MF1 join OP to ON and FP to FN while SAE is low,
+# so that the last decision leaves no difference behind. The inverters
+# give OP and ON the same small load whatever the SR latch holds, and
+# sharpen their edges for the NOR2 latch.
 ROWS = {
     "MT": ("nmos", [("MT", "TAIL", "SAE", "VSS", "VSS")]),
     "M1": ("nmos", [("M1", "FP", "INP", "TAIL", "VSS"), ("M2", "FN", "INN", "TAIL", "VSS")]),
@@ -17,14 +19,18 @@ ROWS = {
     "M5": ("pmos", [("M5", "OP", "ON", "VDD", "VDD"), ("M6", "ON", "OP", "VDD", "VDD")]),
     "M7": ("pmos", [("M7", "OP", "SAE", "VDD", "VDD"), ("M8", "ON", "SAE", "VDD", "VDD")]),
     "M9": ("pmos", [("M9", "FP", "SAE", "VDD", "VDD"), ("M10", "FN", "SAE", "VDD", "VDD")]),
-    "MN": ("nmos", [("MA1", "DOUT", "DOUTB", "NA", "VSS"), ("MA2", "NA", "OP", "VSS", "VSS"),
-                    ("MB1", "DOUTB", "DOUT", "NB", "VSS"), ("MB2", "NB", "ON", "VSS", "VSS")]),
-    "MP": ("pmos", [("MA3", "DOUT", "OP", "VDD", "VDD"), ("MA4", "DOUT", "DOUTB", "VDD", "VDD"),
-                    ("MB3", "DOUTB", "ON", "VDD", "VDD"), ("MB4", "DOUTB", "DOUT", "VDD", "VDD")]),
+    "ME": ("pmos", [("ME1", "OP", "SAE", "ON", "VDD")]),
+    "MF": ("pmos", [("MF1", "FP", "SAE", "FN", "VDD")]),
+    "MIN": ("nmos", [("MIA", "OPB", "OP", "VSS", "VSS"), ("MJA", "ONB", "ON", "VSS", "VSS")]),
+    "MIP": ("pmos", [("MIB", "OPB", "OP", "VDD", "VDD"), ("MJB", "ONB", "ON", "VDD", "VDD")]),
+    "MQN": ("nmos", [("MQ1", "DOUTB", "OPB", "VSS", "VSS"), ("MQ2", "DOUTB", "DOUT", "VSS", "VSS"),
+                     ("MR1", "DOUT", "ONB", "VSS", "VSS"), ("MR2", "DOUT", "DOUTB", "VSS", "VSS")]),
+    "MQP": ("pmos", [("MQ3", "XB", "DOUT", "VDD", "VDD"), ("MQ4", "DOUTB", "OPB", "XB", "VDD"),
+                     ("MR3", "XA", "DOUTB", "VDD", "VDD"), ("MR4", "DOUT", "ONB", "XA", "VDD")]),
 }
 
 # Rows whose devices sit in a common-centroid row and need an even count
-EVEN = ("M1",)
+EVEN = ("M1", "M3", "M5")
 
 # Rows that give a drawn row's device at another operating point, for a
 # figure of the sheet; they must have its shape and are not drawn
@@ -65,13 +71,18 @@ def main(argv):
     print("")
     print("* INP and INN drive the pair M1 and M2, whose drains are FP and FN.")
     print("* OP and ON are the latch outputs, reset high while SAE is low. OP")
-    print("* falls when INP is above INN, and the SR latch then sets DOUT high.")
+    print("* falls when INP is above INN, and the NOR2 SR latch then sets DOUT")
+    print("* high. Each finger is its own instance, as the extraction gives it,")
+    print("* so that the kit's mismatch of W and L falls on each finger.")
     print(".subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS")
     for row, (kind, devices) in ROWS.items():
         width, length = shapes[row]
+        fingers = rows[row]["fingers"]
         for device, drain, gate, source, bulk in devices:
-            print(f"X{device} {drain} {gate} {source} {bulk} sg13_lv_{kind} "
-                  f"w={width:.2f}u l={length:g}u ng={rows[row]['fingers']}")
+            for index in range(1, fingers + 1):
+                name = device if fingers == 1 else f"{device}_{index}"
+                print(f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} "
+                      f"w={width / fingers:.2f}u l={length:g}u ng=1")
     print(".ends sense_amp")
 
 

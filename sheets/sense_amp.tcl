@@ -1,25 +1,32 @@
 # StrongARM sense amplifier
 
-# Input pair, four fingers a device for the ABBA row
-device M1 nmos 40u 24.86 1u -fingers 4
+# Tail, both devices' current at VGS near VDD
+device MT nmos 200u 39.4 0.13u
+
+# Input pair, four fingers a device for the cross-quad rows
+device M1 nmos 100u 4.83 0.25u -fingers 4
 
 # M1 while the bitlines develop, at VEFF near zero, with the same W
-device M1D nmos 0.72u 0.446 1u -fingers 4
+device M1D nmos 10u 0.4832 0.25u -fingers 4
 
-# Tail, both devices' current at VGS near VDD
-device MT nmos 80u 274 0.5u
-
-# Cross-coupled latch, M3 in four fingers so that the layout can split
-# each device into two halves of a cross-quad
-device M3 nmos 40u 3.203 0.5u -vsb 0.5 -fingers 4
-device M5 pmos 40u 7.656 0.25u
+# Cross-coupled latch, two fingers a device for the cross-quad rows
+device M3 nmos 100u 12.0 0.5u -vsb 0.3 -fingers 2
+device M5 pmos 100u 38.4 0.25u -fingers 2
 
 # Reset switches of OP and ON, and of FP and FN
-device M7 pmos 50u 70.5 0.13u
-device M9 pmos 10u 94.05 0.5u
+device M7 pmos 50u 35.3 0.13u
+device M9 pmos 50u 35.3 0.13u
 
-# SR latch NAND2 devices
-device MN nmos 60u 37.9 0.13u
-device MP pmos 50u 70.5 0.13u
+# Equalisers of OP with ON, and of FP with FN
+device ME pmos 50u 35.3 0.13u
+device MF pmos 50u 35.3 0.13u
+
+# Inverters on OP and ON
+device MIN nmos 20u 12.6 0.13u
+device MIP pmos 20u 14.1 0.13u
+
+# NOR2 SR latch devices
+device MQN nmos 40u 12.6 0.13u
+device MQP pmos 40u 14.1 0.13u
 
 include sense_amp_figures.tcl

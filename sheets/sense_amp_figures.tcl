@@ -39,7 +39,7 @@ figure input_cap fF {2 * [dev M1D Cgs] - [dev M1D Cgsi] + [dev M1D Cgb]}
 # carries the gates of M4, M6 and one NAND2 input pair, and FP the gate of
 # M3; junctions and wiring are left out, so the estimate is low.
 figure input_step mV {0.06}
-figure op_cap fF {[dev M3 Cgs] + [dev M5 Cgs] + [dev MN Cgs] + [dev MP Cgs]}
+figure op_cap fF {[dev M3 Cgs] + [dev M5 Cgs] + [dev MIN Cgs] + [dev MIP Cgs]}
 figure fall_time ps {([dev M3 Cgs] * [dev M3 VT] + [fig op_cap] * abs([dev M5 VT])) / [dev M1 ID]}
 figure regeneration_tau ps {[fig op_cap] / ([dev M3 gm] + [dev M5 gm])}
 figure resolution ps {[fig fall_time] + [fig regeneration_tau] * log([fig VDD] / 2 / ([fig latch_gain] * [fig input_step]))}
