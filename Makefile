@@ -119,7 +119,7 @@ figures: $(GDS)
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
-# Run the design review's studies and the sense amplifier's variants, outside CI
+# Run the design review's studies and the sense amplifier's front, outside CI
 studies:
 	tclsh scripts/trial_cell_current.tcl
 	tclsh tests/review_write_then_other_row.tcl
@@ -128,8 +128,7 @@ studies:
 	tclsh scripts/write_then_other_row.tcl
 	tclsh scripts/write_then_other_row.tcl --control
 	tclsh scripts/read_leakage.tcl
-	tclsh scripts/sa_variants.tcl
-	tclsh scripts/sa_speed.tcl
+	tclsh scripts/sa_front.tcl
 
 # Run the unit tests, the sign-off and the project's own checks
 test: unit signoff checks

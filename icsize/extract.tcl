@@ -33,8 +33,8 @@ proc icsize::on_path {program} {
     return 0
 }
 
-# Run one deck with ngspice in a folder and return its log
-proc icsize::ngspice {folder name text {seed ""}} {
+# Write one deck and the kit's .spiceinit into a folder
+proc icsize::ngspice_prepare {folder name text {seed ""}} {
     variable kit
     if {![on_path ngspice]} {
         error "ngspice is not on PATH"
@@ -59,11 +59,15 @@ proc icsize::ngspice {folder name text {seed ""}} {
     puts $channel $text
     close $channel
     set ::env(PDK) $kit
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp >& $name.out} message]
-    cd $here
-    set channel [open [file join $folder $name.out]]
+}
+
+# Return the log of a finished run; fail on its status or any error line
+proc icsize::ngspice_log {folder name status message} {
+    set path [file join $folder $name.out]
+    if {![file readable $path]} {
+        error "ngspice left no log in $path"
+    }
+    set channel [open $path]
     set log [read $channel]
     close $channel
     if {$status} {
@@ -75,6 +79,66 @@ proc icsize::ngspice {folder name text {seed ""}} {
         }
     }
     return $log
+}
+
+# Run one deck with ngspice in a folder and return its log
+proc icsize::ngspice {folder name text {seed ""}} {
+    ngspice_prepare $folder $name $text $seed
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp >& $name.out} message]
+    cd $here
+    return [ngspice_log $folder $name $status $message]
+}
+
+# Run decks some at a time and return their logs in order
+# Each job is {folder name text seed}. A failed run fails the batch once
+# every started run has ended.
+proc icsize::ngspice_batch {jobs limit} {
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "ngspice_batch: job limit '$limit' is not a whole number above zero"
+    }
+    set waiting {}
+    set index 0
+    foreach job $jobs {
+        lassign $job folder name text seed
+        ngspice_prepare $folder $name $text $seed
+        lappend waiting [list $index $folder $name]
+        incr index
+    }
+    set logs [lrepeat $index {}]
+    set running {}
+    set failure ""
+    while {[llength $waiting] || [llength $running]} {
+
+        # Start runs up to the limit
+        while {[llength $waiting] && [llength $running] < $limit && $failure eq ""} {
+            set waiting [lassign $waiting job]
+            lassign $job index folder name
+            set command [list sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.out" 2>&1} sh $folder $name]
+            lappend running [list $index $folder $name [open |$command r]]
+        }
+        if {![llength $running]} {
+            break
+        }
+
+        # Wait for the oldest run
+        set running [lassign $running job]
+        lassign $job index folder name channel
+        read $channel
+        set status [catch {close $channel} message]
+        if {[catch {ngspice_log $folder $name $status $message} log]} {
+            if {$failure eq ""} {
+                set failure $log
+            }
+            continue
+        }
+        lset logs $index $log
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $logs
 }
 
 # Return the integers from first to last

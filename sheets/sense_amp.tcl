@@ -1,17 +1,18 @@
 # StrongARM sense amplifier
 
-# Tail, both devices' current at VGS near VDD
-device MT nmos 200u 39.4 0.13u
+# Tail, both devices' current while M3 and M4 conduct, at tt
+device MT nmos 480u 94.75 0.13u
 
-# Input pair, four fingers a device for the cross-quad rows
-device M1 nmos 100u 4.83 0.25u -fingers 4
+# Input pair at its current while M3 and M4 conduct, four fingers a
+# device for the cross-quad rows
+device M1 nmos 240u 11.6 0.25u -fingers 4
 
 # M1 while the bitlines develop, at VEFF near zero, with the same W
 device M1D nmos 10u 0.4832 0.25u -fingers 4
 
 # Cross-coupled latch, two fingers a device for the cross-quad rows
-device M3 nmos 100u 12.0 0.5u -vsb 0.3 -fingers 2
-device M5 pmos 100u 38.4 0.25u -fingers 2
+device M3 nmos 240u 17.72 0.35u -vsb 0.36 -fingers 2
+device M5 pmos 240u 92.25 0.25u -fingers 2
 
 # Reset switches of OP and ON, and of FP and FN
 device M7 pmos 50u 35.3 0.13u

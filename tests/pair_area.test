@@ -78,10 +78,14 @@ test pair-area-9 {a fractional finger count fails} -body {
     list $status [regexp {not a whole number} $output]
 } -result {1 1}
 
-test pair-area-10 {the committed schematic gives twice W L of its pair} -body {
+test pair-area-10 {the committed schematic gives W L summed over its pair's fingers} -body {
     lassign [run [file join $root cells sense_amp.spice]] status output
-    regexp {XM1 FP INP TAIL VSS sg13_lv_nmos w=([0-9.]+)u l=([0-9.]+)u} [exec cat [file join $root cells sense_amp.spice]] -> width length
-    list $status [regexp "pair_area_um2 = [format %.4f [expr {2 * $width * $length}]]" $output]
-} -result {0 1}
+    set area 0
+    foreach {-> width length} [regexp -all -inline -line {^XM[12](?:_\d+)? \S+ IN[PN] TAIL VSS sg13_lv_nmos w=([0-9.]+)u l=([0-9.]+)u} \
+                                  [exec cat [file join $root cells sense_amp.spice]]] {
+        set area [expr {$area + $width * $length}]
+    }
+    list $status [expr {$area > 0}] [regexp "pair_area_um2 = [format %.4f $area]" $output]
+} -result {0 1 1}
 
 cleanupTests
