@@ -15,12 +15,12 @@ device M3 nmos 240u 17.72 0.35u -vsb 0.36 -fingers 2
 device M5 pmos 240u 92.25 0.25u -fingers 2
 
 # Reset switches of OP and ON, and of FP and FN
-device M7 pmos 50u 35.3 0.13u
-device M9 pmos 50u 35.3 0.13u
+device M7 pmos 50u 38.5 0.25u
+device M9 pmos 50u 38.5 0.25u
 
 # Equalisers of OP with ON, and of FP with FN
-device ME pmos 50u 35.3 0.13u
-device MF pmos 50u 35.3 0.13u
+device ME pmos 50u 38.5 0.25u
+device MF pmos 50u 38.5 0.25u
 
 # Inverters on OP and ON
 device MIN nmos 20u 12.6 0.13u
