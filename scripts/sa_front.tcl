@@ -19,26 +19,28 @@ namespace eval sa_front {
     # Sizings: tag, words, and rows changed from the sheet, each row as
     # finger width and length in um and the finger count
     variable sizings {
-        sheet "the sheet: tail 1.6/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset and equalisers 2/0.25" {}
-        tail_0.8 "tail switch 0.8/0.13" {MT {0.8 0.13 1}}
+        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset and equalisers 2/0.35" {}
         tail_1.2 "tail switch 1.2/0.13" {MT {1.2 0.13 1}}
+        tail_1.6 "tail switch 1.6/0.13" {MT {1.6 0.13 1}}
         tail_2.4 "tail switch 2.4/0.13" {MT {2.4 0.13 1}}
+        tail_3 "tail switch 3/0.13" {MT {3 0.13 1}}
         tail_l0.25 "weaker tail device 2.4/0.25" {MT {2.4 0.25 1}}
         tail_l0.5 "weaker tail device 4/0.5" {MT {4 0.5 1}}
         pair_l0.35 "pair 4 x 2.14/0.35, same area" {M1 {2.14 0.35 4}}
         pair_l0.5 "pair 4 x 1.5/0.5, same area" {M1 {1.5 0.5 4}}
         latch_n_3x2 "latch n 2 x 3/0.35" {M3 {3 0.35 2}}
+        latch_n_4x2 "latch n 2 x 4/0.35" {M3 {4 0.35 2}}
         latch_n_l0.5 "latch n 2 x 5/0.5" {M3 {5 0.5 2}}
         latch_n_3x4 "latch n 4 x 3/0.35" {M3 {3 0.35 4}}
-        latch_n_4x2 "latch n 2 x 4/0.35" {M3 {4 0.35 2}}
         latch_p_1.5 "latch p 2 x 1.5/0.25" {M5 {1.5 0.25 2}}
         latch_p_3 "latch p 2 x 3/0.25" {M5 {3 0.25 2}}
         latch_p_l0.5 "latch p 2 x 2/0.5" {M5 {2 0.5 2}}
         reset_1_l0.13 "reset and equalisers 1/0.13" {M7 {1 0.13 1} M9 {1 0.13 1} ME {1 0.13 1} MF {1 0.13 1}}
         reset_2_l0.13 "reset and equalisers 2/0.13" {M7 {2 0.13 1} M9 {2 0.13 1} ME {2 0.13 1} MF {2 0.13 1}}
-        reset_1 "reset and equalisers 1/0.25" {M7 {1 0.25 1} M9 {1 0.25 1} ME {1 0.25 1} MF {1 0.25 1}}
-        reset_3 "reset and equalisers 3/0.25" {M7 {3 0.25 1} M9 {3 0.25 1} ME {3 0.25 1} MF {3 0.25 1}}
-        reset_l0.5 "reset and equalisers 2/0.5" {M7 {2 0.5 1} M9 {2 0.5 1} ME {2 0.5 1} MF {2 0.5 1}}
+        reset_2_l0.25 "reset and equalisers 2/0.25" {M7 {2 0.25 1} M9 {2 0.25 1} ME {2 0.25 1} MF {2 0.25 1}}
+        reset_2_l0.5 "reset and equalisers 2/0.5" {M7 {2 0.5 1} M9 {2 0.5 1} ME {2 0.5 1} MF {2 0.5 1}}
+        reset_1.5 "reset and equalisers 1.5/0.35" {M7 {1.5 0.35 1} M9 {1.5 0.35 1} ME {1.5 0.35 1} MF {1.5 0.35 1}}
+        reset_3 "reset and equalisers 3/0.35" {M7 {3 0.35 1} M9 {3 0.35 1} ME {3 0.35 1} MF {3 0.35 1}}
         output_small "inverters 0.3 and 0.6 um" {MIN {0.3 0.13 1} MIP {0.6 0.13 1}}
         output_large "inverters 1 and 2 um, NOR2 2 and 4 um" {MIN {1 0.13 1} MIP {2 0.13 1} MQN {2 0.13 1} MQP {4 0.13 1}}
     }
