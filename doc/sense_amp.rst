@@ -129,38 +129,173 @@ from M1's. Each device is one kit instance with the sheet's finger count.
 Benches
 -------
 
-Signoff runs four benches on the cell. Each prints its figures as
+Signoff runs five benches on the cell. Each prints its figures as
 ``name = value``.
 
-==================  =====================  =====================================
-Bench               Prints                 What it does
-==================  =====================  =====================================
-``offset``          ``offset_mv``          bisection on the input difference in
-                                           one Monte Carlo sample
-``sa_input_cap``    ``input_cap_inp_ff``,  charge into a bitline over its fall,
-                    ``input_cap_inn_ff``   SAE low
-``sa_resolve``      ``resolve_ps``,        SAE to the decision for a 60 mV
-                    ``sae_to_dout_ps``     input
-``pair_area``       ``pair_area_um2``      W L of both input devices from the
-                                           extracted netlist
-==================  =====================  =====================================
+==================  ===========================  ====================================
+Bench               Prints                       What it does
+==================  ===========================  ====================================
+``offset``          ``offset_mv`` and four more  bisection on the input difference in
+                                                 one Monte Carlo sample, after a
+                                                 previous decision of each sign
+``sa_input_cap``    ``input_cap_inp_ff``,        charge into a bitline over its fall,
+                    ``input_cap_inn_ff``         SAE low
+``sa_resolve``      ``resolve_ps``,              SAE to the decision for a 60 mV
+                    ``sae_to_dout_ps``           input, after a read of the other
+                                                 value
+``sa_reset``        ``reset_mv`` and each        distance of OP, ON, FP and FN from
+                    node's value                 VDD at the end of the SAE-low time
+``pair_area``       ``pair_area_um2``            W L of both input devices from the
+                                                 extracted netlist
+==================  ===========================  ====================================
+
+The offset, resolution and reset benches first let the amplifier decide
+and then hold SAE low for ``sae_low``, 1 ns, before the evaluation that
+they measure. That is the shortest time that the read path gives the
+amplifier to reset in, its 1 ns clock low phase, to which the read path
+adds the time from CLK to SAE. An amplifier that does not finish its reset
+carries its last decision into the next one, and a bench that starts each
+evaluation from the operating point cannot see that. The first decision
+has SAE high for 8 ns, long enough for the slowest cell to set DOUT, and
+the inputs move to their next values in the first 100 ps of the SAE-low
+time, as the precharge restores the bitlines. The three benches load DOUT
+and DOUTB with 5 fF each, the real load of an output: the D input of the
+kit's ``sg13g2_dfrbp_1``, 1.55 fF and at most 2.65 fF in the kit's typical
+Liberty, and about 15 um of Metal2.
+
+The offset bench
+~~~~~~~~~~~~~~~~
 
 ``benches/offset.sp`` puts INP half the difference above VDD and INN half
-below it, so that the common mode sits at VDD. Each of twelve steps runs
-one evaluation from reset and stops when OP and ON are 0.6 V apart, or
-after 8 ns, and the next step halves the interval from -128 to 128 mV on the
-side that the decision shows. The offset is the middle of the last
-interval, to 0.0625 mV. A run that has not decided by 8 ns counts by the
-side that OP and ON lean to, and an offset at either end of the range
-means that the decision never turned inside it. Signoff keeps a sample's
-mismatch across the steps. The SR latch starts each evaluation holding DOUT low. The bench
-also prints ``offset_longest_run_ns``, the longest evaluation of the
-sample, so that you see how close the decisions came to the 8 ns window.
-While you design, run
+below it, so that the common mode sits at VDD. Each of twelve bisection
+steps runs one transient with two evaluations. The first has an input of
+150 mV of a fixed sign, beyond the bisection's range, so that it always
+decides the same way. The second, after the SAE-low time, has the step's
+input. Its run stops when OP and ON are 0.6 V apart, or after 8 ns, and the
+next step halves the interval from -128 to 128 mV on the side that the
+decision shows. The offset is the middle of the last interval, to 0.0625
+mV. A run that has not decided by 8 ns counts by the side that OP and ON
+lean to, and an offset at either end of the range means that the decision
+never turned inside it. The bench runs one bisection after a previous
+decision with DOUT high and one after DOUT low, and signoff keeps the
+sample's mismatch across all the steps.
+
+=========================  ================================================
+Figure                     Meaning
+=========================  ================================================
+``offset_after_high_mv``   offset after a previous decision with DOUT high
+``offset_after_low_mv``    offset after a previous decision with DOUT low
+``offset_history_mv``      the first less the second
+``offset_mv``              the one of the two that lies farther from zero
+``offset_longest_run_ns``  the longest second evaluation of the sample,
+                           from its SAE, 8 ns for one that did not decide
+=========================  ================================================
+
+Both offset rows judge ``offset_mv``, so a history effect counts against
+both. The bench stops with an error, and signoff takes no value from the
+sample, when the first decision has not left OP and ON half a supply
+apart with DOUT on its side as SAE falls, or when a run stops before the
+second SAE. While you design, run
 
 ::
 
     signoff sim signoff/read_path.toml offset --schematic --samples 30
+
+The stop needs care. When a run meets its stop on its last time point,
+ngspice returns at the end of the run before it tests for a pause, so the
+pause stays pending and the next run pauses at its first point, whatever
+its own stop says. A stop on a node gated open only after the first
+evaluation can therefore still end a run before the gate opens. A trial
+run reproduced it with a stop met only at a run's final point, and the
+next run, whose stop node opened at 7.12 ns, ended at its first point.
+The gate of the bench therefore opens with the second SAE and closes 50
+ps before the run ends, so that no stop falls on a run's last point, and
+the check above refuses any run that still ends before the second SAE.
+
+The runs take steps of up to 50 ps. On four extracted samples, seeds 2
+and 3 at sf_cold and ss_hot, and one schematic sample at tt, all with a
+20 ns SAE-low time so that the cell resets, they gave the same offsets as
+steps of 5 ps within one bisection step, at a sixth to a tenth of the CPU
+time. The table gives the CPU time of one sample at tt, seed 1, of
+ngspice alone with the kit's low-voltage mismatch models, outside
+signoff.
+
+=====================================================  =========  =========
+Bench                                                  Schematic  Extracted
+=====================================================  =========  =========
+previous bench, one evaluation a step from reset       2.57 s     5.68 s
+this bench on the present cell                         2.35 s     4.80 s
+this bench with a 20 ns SAE-low time                   3.75 s
+this bench with a 20 ns SAE-low time and 5 ps steps    38.65 s
+=====================================================  =========  =========
+
+The present cell decides its second evaluation within 0.9 ns on the
+schematic and at once on the extracted cell, because it does not reset,
+so its runs are short. An amplifier that resets runs each second
+evaluation to its decision, as the 20 ns row shows.
+
+On the present cell every sample gives the ends of the range. ``signoff sim
+signoff/read_path.toml offset --schematic --samples 30 --corner tt -j 3``
+and the same at sf_cold gave -127.969 mV after a high decision, +127.969
+mV after a low one and a history of -255.938 mV in all 30 samples, so
+signoff takes no sigma and holds both offset rows as not measured. The
+runs took 71.4 s of CPU at tt and 65.9 s at sf_cold, against 57.3 s and
+62.7 s for the previous bench on the same samples, which read a sigma of
+6.33 and 6.70 mV. On the extracted cell, ``signoff run
+signoff/read_path.toml --only spec -j 3`` gave -127.969 mV for
+``offset_mv`` in all 150 samples of the five corners.
+
+The resolution and reset benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/sa_resolve.sp`` holds one input at VDD and the other 60 mV below
+it, as after the least swing of the specification. Copy A first reads INN
+high and then INP high, copy B the other way round, so both SR latches
+have to turn and OP and ON start from the reset that the SAE-low time
+gives, not from an initial condition. It prints the later of the two times
+from the second SAE at half the supply to OP and ON half a supply apart,
+and to DOUT or DOUTB at half the supply. It stops with an error when a
+copy has not made its first read as SAE falls, or has not turned by 8 ns
+after the second SAE. On the present cell it stops at all five corners
+with copy A still reading INN high (``signoff run signoff/read_path.toml
+--only spec -j 3``).
+
+``benches/sa_reset.sp`` lets copy A read INP high and copy B INN high, 60
+mV each, then holds SAE low for ``sae_low`` with both inputs back at VDD.
+At the end of that time, where the next SAE would start to rise, it takes
+OP, ON, FP and FN of each copy. A node above VDD counts as well as one
+below it. It stops with an error when a copy has not read its value as SAE
+falls. The row ``sa_reset`` asks for at most 10 mV at every corner.
+
+=======================  ==================================================
+Figure                   Meaning
+=======================  ==================================================
+``reset_mv``             the largest of the two copies' figures
+``reset_inp_mv``         largest distance from VDD of copy A's four nodes
+``reset_inn_mv``         the same for copy B
+``reset_inp_op_v``       OP of copy A, and likewise ON, FP and FN of each
+                         copy, ``reset_inn_fn_v`` the last
+=======================  ==================================================
+
+``signoff sim signoff/read_path.toml sa_reset --corner CORNER``, with and
+without ``--schematic``, gave these figures for the present cell. The
+one of OP and ON that fell, and FP and FN, are still at 0.41 to 0.92 V
+after 1 ns on the extracted cell, and the other one sits up to 0.09 V
+above VDD, 0.12 V on the schematic at ff_cold.
+
+=========  ==================  ==================
+Corner     reset_mv,           reset_mv,
+           extracted (mV)      schematic (mV)
+=========  ==================  ==================
+tt         697.9               566.6
+ss_hot     666.9               630.1
+ff_cold    518.6               293.9
+sf_cold    633.3               502.5
+fs_hot     741.2               623.2
+=========  ==================  ==================
+
+The other benches
+~~~~~~~~~~~~~~~~~
 
 ``benches/sa_input_cap.sp`` first lets the amplifier evaluate for 0.5 ns,
 as at the end of the last read, then holds SAE low and both inputs at VDD
@@ -169,13 +304,6 @@ towards VDD less a threshold. One input then falls by 100 mV in 200 ps.
 The charge its source delivers over that fall, over 100 mV, is the
 capacitance that the bitline sees with the common-source node where it
 really sits. Copy A ramps INP and copy B ramps INN.
-
-``benches/sa_resolve.sp`` holds one input at VDD and the other 60 mV below
-it, as after the least swing of the specification. Copy A reads INP high
-with DOUT held low before the read, copy B reads INN high with DOUT held
-high, so both outputs have to turn. It prints the later of the two times
-from SAE at half the supply to OP and ON half a supply apart, and to DOUT
-or DOUTB at half the supply.
 
 ``scripts/pair_area.tcl`` reads ``$SIGNOFF_NETLIST``, or a netlist you
 name, and finds the MOS devices whose gate is INP or INN, because the
@@ -186,6 +314,42 @@ are not counted. It fails when a side has no device, and on a missing,
 empty or garbled netlist. ``tests/pair_area.test`` checks it with the hand
 case ``tests/cases/sa_pair_area_hand.spice`` (2.84 plus 2.90 um2 is 5.74
 um2), a netlist without the INN device and one with a garbled width.
+
+Tests of the benches
+~~~~~~~~~~~~~~~~~~~~
+
+``scripts/sa_offset.tcl`` reads a log of the offset bench. ``read_offset``
+takes ``offset_mv`` as before and ``read_figures`` takes the four offsets.
+Both fail on a missing, doubled or garbled figure. ``tests/sa_offset.test``
+runs the offset bench on ``tests/cases/sense_amp_history.spice``, a
+comparator of B-sources whose threshold is one value after a high decision
+and another after a low one.
+
+==================================  ==========================================
+Thresholds after high, low (mV)     Result
+==================================  ==========================================
+6.03, -2.01 and -2.01, 6.03         offset_mv 6.03, after high and after low
+3.02, -9.04 and -9.04, 3.02         offset_mv -9.04, after low and after high
+-5.09, 5.03 and 5.03, -5.09         offset_mv -5.09 in both orders
+2.51, 2.51                          history 0
+130, 130                            offset_mv 127.969, which read_offset
+                                    refuses
+500, 500                            the bench stops, no first decision
+==================================  ==========================================
+
+The same file runs the bench on ``tests/cases/sense_amp_first.spice``, the
+first signed-off amplifier's schematic, at sf_cold with seed 201. It gave
+-127.969 mV after a high decision and +127.969 mV after a low one, and the
+test asks for a history of at least 128 mV. Run once with the previous
+bench in place, the test failed, because that bench prints no history,
+and its offset for the same case was 1.78 mV.
+
+``tests/sa_benches.test`` runs the reset bench on
+``tests/cases/sense_amp_reset.spice``, a stand-in whose nodes rest at set
+levels while SAE is low, with the largest level in copy A and then in copy
+B, with a node 15 mV above VDD, with no decision and without FN. It runs
+the resolution bench on the history stand-in without history, with 72 mV
+of history, which keeps copy B at its first read, and with no first read.
 
 Extracted figures
 -----------------

@@ -40,6 +40,29 @@ proc sa_offset::read_offset {log} {
     return [expr {$value * 1e-3}]
 }
 
+# Return the offset bench's four figures of one log in V, as a dict of
+# after_high, after_low, history and offset; fail on a missing or bad one
+proc sa_offset::read_figures {log} {
+    set result {}
+    foreach {key name} {after_high offset_after_high_mv after_low offset_after_low_mv
+                        history offset_history_mv offset offset_mv} {
+        if {[catch {figures::log_figure $log $name} value]} {
+            error "sa_offset: $value"
+        }
+        dict set result $key [expr {$value * 1e-3}]
+    }
+    return $result
+}
+
+# Run the offset bench once on a netlist at a corner and return its figures
+# Lines in extra go into the deck after its title, as a stand-in's parameters.
+proc sa_offset::run_once {root corner netlist seed folder {extra {}}} {
+    set lines [split [deck $root $corner $netlist] \n]
+    set text [join [linsert $lines 1 {*}$extra] \n]
+    set log [icsize::ngspice $folder offset $text $seed]
+    return [read_figures $log]
+}
+
 # Return the sample sigma, failing unless three in four samples are distinct
 # The bisection leaves each offset on a grid of 0.0625 mV, so at a sigma of
 # a few mV some of 40 samples share a value; seeds that did not reach the
