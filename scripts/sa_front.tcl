@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sa_offset.tcl]
 
 namespace eval sa_front {
-    variable jobs 6
+    variable jobs 7
 
     # Seeds of each sigma, and of the one-group-at-a-time shares
     variable seeds {}
@@ -19,30 +19,22 @@ namespace eval sa_front {
     # Sizings: tag, words, and rows changed from the sheet, each row as
     # finger width and length in um and the finger count
     variable sizings {
-        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset and equalisers 2/0.35" {}
+        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset and equalisers 2/0.5" {}
         tail_1.2 "tail switch 1.2/0.13" {MT {1.2 0.13 1}}
         tail_1.6 "tail switch 1.6/0.13" {MT {1.6 0.13 1}}
         tail_2.4 "tail switch 2.4/0.13" {MT {2.4 0.13 1}}
-        tail_3 "tail switch 3/0.13" {MT {3 0.13 1}}
         tail_l0.25 "weaker tail device 2.4/0.25" {MT {2.4 0.25 1}}
-        tail_l0.5 "weaker tail device 4/0.5" {MT {4 0.5 1}}
         pair_l0.35 "pair 4 x 2.14/0.35, same area" {M1 {2.14 0.35 4}}
-        pair_l0.5 "pair 4 x 1.5/0.5, same area" {M1 {1.5 0.5 4}}
         latch_n_3x2 "latch n 2 x 3/0.35" {M3 {3 0.35 2}}
-        latch_n_4x2 "latch n 2 x 4/0.35" {M3 {4 0.35 2}}
         latch_n_l0.5 "latch n 2 x 5/0.5" {M3 {5 0.5 2}}
         latch_n_3x4 "latch n 4 x 3/0.35" {M3 {3 0.35 4}}
         latch_p_1.5 "latch p 2 x 1.5/0.25" {M5 {1.5 0.25 2}}
         latch_p_3 "latch p 2 x 3/0.25" {M5 {3 0.25 2}}
-        latch_p_l0.5 "latch p 2 x 2/0.5" {M5 {2 0.5 2}}
         reset_1_l0.13 "reset and equalisers 1/0.13" {M7 {1 0.13 1} M9 {1 0.13 1} ME {1 0.13 1} MF {1 0.13 1}}
         reset_2_l0.13 "reset and equalisers 2/0.13" {M7 {2 0.13 1} M9 {2 0.13 1} ME {2 0.13 1} MF {2 0.13 1}}
-        reset_2_l0.25 "reset and equalisers 2/0.25" {M7 {2 0.25 1} M9 {2 0.25 1} ME {2 0.25 1} MF {2 0.25 1}}
-        reset_2_l0.5 "reset and equalisers 2/0.5" {M7 {2 0.5 1} M9 {2 0.5 1} ME {2 0.5 1} MF {2 0.5 1}}
+        reset_2_l0.35 "reset and equalisers 2/0.35" {M7 {2 0.35 1} M9 {2 0.35 1} ME {2 0.35 1} MF {2 0.35 1}}
         reset_1.5 "reset and equalisers 1.5/0.35" {M7 {1.5 0.35 1} M9 {1.5 0.35 1} ME {1.5 0.35 1} MF {1.5 0.35 1}}
-        reset_3 "reset and equalisers 3/0.35" {M7 {3 0.35 1} M9 {3 0.35 1} ME {3 0.35 1} MF {3 0.35 1}}
         output_small "inverters 0.3 and 0.6 um" {MIN {0.3 0.13 1} MIP {0.6 0.13 1}}
-        output_large "inverters 1 and 2 um, NOR2 2 and 4 um" {MIN {1 0.13 1} MIP {2 0.13 1} MQN {2 0.13 1} MQP {4 0.13 1}}
     }
 
     # Sizing that the sheet draws
@@ -153,8 +145,50 @@ proc sa_front::statistics {samples} {
     return [list [expr {1000 * [sa_offset::sigma_of $samples]}] [expr {1000 * $mean}]]
 }
 
-# Run every bench of one sizing and return its figures
+# Return the sigma in mV of one group's offsets in V
+# A group with little mismatch of its own leaves many samples on the same
+# 0.0625 mV step of the bisection, so the test that the seeds reached the
+# models asks only for a quarter of them to differ.
+proc sa_front::share {samples} {
+    if {[llength $samples] < 2} {
+        error "sa_front: [llength $samples] offset samples in a group, need two or more"
+    }
+    set distinct [llength [lsort -unique -real $samples]]
+    if {4 * $distinct < [llength $samples]} {
+        error "sa_front: only $distinct of [llength $samples] offset samples of a group differ; the seeds did not reach the mismatch models"
+    }
+    return [expr {1000 * [icsize::sigma $samples]}]
+}
+
+# Return the figures of one sizing, kept in build/sa_front while its
+# netlist, the benches and the seeds are unchanged
 proc sa_front::measure {root tag netlist} {
+    variable seeds
+    variable group_seeds
+    set text ""
+    foreach path [list $netlist {*}[lmap bench {offset sa_resolve sa_input_cap} {file join $root benches $bench.sp}]] {
+        set channel [open $path]
+        append text [read $channel]
+        close $channel
+    }
+    set key [string tolower [md5::md5 -hex "$text\n$seeds\n$group_seeds"]]
+    set cache [file join $root build sa_front $tag figures_$key.txt]
+    if {[file readable $cache]} {
+        set channel [open $cache]
+        set figures [string trim [read $channel]]
+        close $channel
+        puts "sa_front:   kept from $cache"
+        return $figures
+    }
+    set figures [run_benches $root $tag $netlist]
+    set channel [open $cache w]
+    puts $channel $figures
+    close $channel
+    return $figures
+}
+
+# Run every bench of one sizing and return its figures
+proc sa_front::run_benches {root tag netlist} {
     variable jobs
     variable seeds
     variable group_seeds
@@ -208,7 +242,7 @@ proc sa_front::measure {root tag netlist} {
         dict set figures mean_$corner $mean
     }
     foreach group [concat [dict keys $groups] rest] {
-        dict set figures share_$group [lindex [statistics [dict get $offsets [list group $group]]] 0]
+        dict set figures share_$group [share [dict get $offsets [list group $group]]]
     }
     dict set figures seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $figures

@@ -15,12 +15,12 @@ device M3 nmos 240u 17.72 0.35u -vsb 0.36 -fingers 2
 device M5 pmos 240u 92.25 0.25u -fingers 2
 
 # Reset switches of OP and ON, and of FP and FN
-device M7 pmos 50u 51.6 0.35u
-device M9 pmos 50u 51.6 0.35u
+device M7 pmos 50u 70.5 0.5u
+device M9 pmos 50u 70.5 0.5u
 
 # Equalisers of OP with ON, and of FP with FN
-device ME pmos 50u 51.6 0.35u
-device MF pmos 50u 51.6 0.35u
+device ME pmos 50u 70.5 0.5u
+device MF pmos 50u 70.5 0.5u
 
 # Inverters on OP and ON
 device MIN nmos 20u 12.6 0.13u

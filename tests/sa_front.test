@@ -73,6 +73,13 @@ XM2_1 FN INN TAIL VSS sg13_lv_nmos w=2.00u l=0.25u ng=1
     list [format %.2f [sa_front::pair_area $path]] [catch {sa_front::pair_area $none} message] $message
 } -result [list 2.00 1 "sa_front: no pair on INP and INN in [file join $folder none.spice]"]
 
+test sa_front-8 {a group share passes with a quarter of its samples distinct and fails below} -body {
+    set quarter {0.001 0.002 0.001 0.001 0.001 0.001 0.001 0.001}
+    set fewer {0.001 0.001 0.001 0.001 0.001 0.001 0.001 0.002 0.001}
+    list [format %.3f [sa_front::share $quarter]] [catch {sa_front::share $fewer} message] $message \
+        [catch {sa_front::share {0.001}} one] $one
+} -result {0.354 1 {sa_front: only 2 of 9 offset samples of a group differ; the seeds did not reach the mismatch models} 1 {sa_front: 1 offset samples in a group, need two or more}}
+
 test batch-1 {the batch runner returns logs in the order of its jobs} -body {
     set deck "* echo\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"value = %s\"\n.endc\n.end"
     set jobs {}
