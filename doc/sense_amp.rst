@@ -587,71 +587,101 @@ which runs
 
 You can name another params file with ``-rd params=FILE``.
 
+The cell is 14.88 um wide, the width of four shielded bit cell columns,
+and 20.21 um tall with the sheet's present sizes. The floorplan is made
+for the sizing envelope below, and the generator stops with a message that
+names the row and the limit when a row lies outside it. It also stops when
+a row does not fit inside the rings or the cell grows past 25 um. The
+Checks below give the envelope's corners that were drawn and checked.
+
+==========================  ========  =============  ==============
+Rows                        Fingers   Finger (um)    L (um)
+==========================  ========  =============  ==============
+M1, the pair                4         2.0 to 3.5     0.25 to 0.35
+M3, the latch nMOS          2 or 4    2 to 5         0.35 to 0.5
+M5, the latch pMOS          2         1.5 to 3       0.25
+MT, the tail                1 or 2    1 to 3 in all  0.13
+M7, M9, ME, MF, switches    1         0.5 to 2       0.13
+MIN, MIP, MQN, MQP          1         0.5 to 2.5     0.13
+==========================  ========  =============  ==============
+
 The nMOS devices sit in the upper part of the cell inside a closed P+
-substrate-tie ring. The pMOS devices sit in the lower part inside a closed
+substrate-tie ring, and the pMOS devices in the lower part inside a closed
 N+ tie ring in the N-well. Each row is a line of PCells, abutted where two
-neighbours share a source. The rows are, from the top of the cell down,
+neighbours share a pad and have the same size. The rows are, from the top
+of the cell down,
 
-=================  ======================================  ================
-Row                Devices, left to right                  Region
-=================  ======================================  ================
-pair 2             dummy, M2, M2, M1, M1, dummy            P+ ring
-pair 1             dummy, M1, M1, M2, M2, dummy            P+ ring
-tail               MT                                      P+ ring
-latch n 2          dummy, M4, M3, dummy                    P+ ring
-latch n 1          dummy, M3, M4, dummy                    P+ ring
-nand n             MA1, MA2, MB2, MB1                      P+ ring
-latch p 2          dummy, M6, M5, dummy                    N-well ring
-latch p 1          dummy, M5, M6, dummy                    N-well ring
-nand p and reset   MA3, MA4, M9, M7, M8, M10, MB4, MB3     N-well ring
-=================  ======================================  ================
+========  ==================================================  ===========
+Row       Devices, left to right                              Region
+========  ==================================================  ===========
+pair      MT, dummy, M1 M1, M2 M2, M2 M2, M1 M1, dummy, MT    P+ ring
+latch n   dummy, M4, M3, M3, M4, dummy                        P+ ring
+nor n     MR2, MR1, MJA, MIA, MQ1, MQ2                        P+ ring
+latch p   dummy, M5, M6, M6, M5, dummy                        N-well ring
+nor p     MR3, MR4, MJB, M7, ME1, M8, M9, MF1, M10, MIB,      N-well ring
+          MQ4, MQ3
+========  ==================================================  ===========
 
-The input pair is a cross-quad. Each of M1 and M2 has the four fingers that
-the sheet gives, two in each row, and the second row is the first one
-mirrored, so the two devices share one centroid. In each row the two
-fingers of a device share their drain pad and the two devices meet on a
-shared tail pad, so FP and FN each have one drain pad a row and see the same
-junction. A single ABBA row of all eight fingers with its two dummies would
-be 15.12 um wide at the 1.38 um finger pitch of a 1 um gate, more than the
-12.66 um inside the rings, so the pair takes two rows.
+The input pair is one ABBA row of all eight fingers on one Activ. Each
+device's fingers stand in two pairs at the same distance from the centre,
+the two devices meet on shared TAIL pads, and FP and FN each have two drain
+pads between TAIL pads. The tail's fingers stand outside the pair's
+dummies, one at each end, or one at the left end when the sheet gives MT
+one finger.
 
-The sheet gives the cross-coupled pairs M3 and M4, and M5 and M6, two
-fingers each, so they are cross-quads too, one finger of each device in
-each row. M5 and M6 share their VDD pad in each row. M3 and M4 share no net,
-so their fingers stand on their own Activ, mirrored about the cell's centre
-line. With an odd finger count the generator would draw such a pair in one
-mirrored row, which is not common-centroid.
+The latch nMOS is one row too, with M4 outside and M3 inside. M3 and M4
+share no net, so each device's half stands on its own Activ, mirrored about
+the centre line. ON's pads face the dummies and FP's face FN's. In the
+latch pMOS, M5 and M6 share their VDD pad in each half and OP's pads face
+the dummies. Each of OP and ON therefore sees one supply dummy beside it.
+The switches stand on one Activ in the order VDD, M7, OP, ME1, ON, M8, VDD,
+M9, FP, MF1, FN, M10, VDD, with all their gates on SAE. The output
+inverter and NOR2 of the OP side stand right of the centre, and those of
+the ON side mirror them on the left.
 
 Each dummy is one finger of its row's devices' size on its own Activ, with
 gate, source and drain on the bulk net, VSS or VDD. Signoff's LVS and the
-kit's KLayout LVS both drop such a device. In deep mode the kit's deck at
-first kept the dummies of the latch row, whose PCells touch nothing else,
-and dropped those of the pair, whose neighbours abut. The generator
-therefore copies each dummy's Activ into the top cell, and the deck then
-drops them all.
+kit's KLayout LVS both drop such a device. In deep mode the kit's deck
+keeps the dummies of a row whose PCells touch nothing else and drops those
+whose neighbours abut, so the generator copies each dummy's Activ into the
+top cell, and the deck then drops them all. A dummy reaches its supply on
+its row's supply track, or on a short Metal2 bridge to the ring where the
+row has none, so that the ring's Metal1 stays a plain ring.
 
-Every gate is contacted on a poly head below its row and every pad rises
-on Metal1 above it. Each net has one Metal2 track in each zone, and the
-tracks of a net join on a Metal3 column. The columns of the mirrored nets,
-FP and FN, OP and ON, INP and INN, DOUT and DOUTB, sit mirrored about the
-centre line, and the track order puts the two nets of a pair at like
-places with like neighbours. The supply tracks end on the rings. INP and
-INN run outermost, each between two VSS shield columns, and an extra VSS
-track closes the pair rows' gate tracks, so that neither SAE nor the latch
-outputs couple onto the bitlines.
+The pair's gates are contacted on poly heads above its row, and every other
+gate below its row. A Metal1 bar joins the contacts of neighbouring gates
+of one net. The pads rise on their PCell Metal1 to Metal2 tracks that run
+across the row over its Activ, spread over its height where it is tall
+enough, and the tracks and bars of a net join on Metal3 columns. SAE runs
+in the middle column. OP and ON each take one column beside it and one
+further out on the other side, so that each has SAE on one side and the
+other latch output on the other. FP and FN take the next columns, and the
+gates of the NOR2 devices set the columns of OPB, ONB, DOUT and DOUTB. The
+track orders put the nets of a mirrored pair at like places, and the
+generator lengthens each of their tracks and columns to its partner's
+mirror image, so that they carry like wiring. INP and INN run only from
+the pair's gates up to the top edge, with INP's two outer bars joined
+above the pair. SAE and the latch outputs stay below the pair's Activ.
 
-The cell fits the width of four shielded bit cell columns. The table's
-figures come from ``make layout`` and, for the area, from signoff's lvs
-check (``sense_amp.area_um2``).
+Magic reads Via1 and Via2 grown by 110 nm, so two vias of different nets
+at the kit's least space of 220 nm would merge into one cut and short their
+nets. The columns therefore stand 0.42 um apart, and the generator stops
+when two vias of different nets stand nearer than 415 nm in a row or a
+column.
 
-=======================  =======================
-Figure                   Value
-=======================  =======================
-cell                     14.88 x 54.51 um
-area                     811.11 um2
-widest row, pair rows    9.60 um
-spare beside it          3.06 um
-=======================  =======================
+The table's figures come from ``make layout`` and, for the area, from
+signoff's lvs check (``sense_amp.area_um2``).
+
+======================================  ==================
+Figure                                  Value
+======================================  ==================
+cell, the sheet's sizes                 14.88 x 20.21 um
+area                                    300.72 um2
+widest row, the pair                    8.64 um
+spare inside the rings beside it        4.42 um
+cell, the envelope's largest sizes      14.88 x 23.86 um
+cell, the envelope's least sizes        14.88 x 16.71 um
+======================================  ==================
 
 Ports
 ~~~~~
@@ -664,12 +694,15 @@ which the kit's KLayout LVS reads.
 =============  ========  =================================================
 Port or net    Layer     Place
 =============  ========  =================================================
-INP, INN       Metal3    columns 2.46 um left and right of the centre,
-                         from the top edge down to the pair
-SAE            Metal3    column beside the latch outputs, joining the tail
-                         and the reset devices
-DOUT, DOUTB    Metal3    columns out to the bottom edge
-OP, ON         Metal3    columns from the SR latch down to the reset row
+INP, INN       Metal3    columns 0.42 um left and right of the centre,
+                         from the pair's gates up to the top edge
+SAE            Metal3    column on the centre line, from the tail's gates
+                         down to the switches
+OP, ON         Metal3    two columns each, OP 0.42 um left and 0.84 um
+                         right of the centre and ON the mirror of it,
+                         from the latch nMOS down to the switches
+DOUT, DOUTB    Metal3    columns 3.83 um right and left of the centre,
+                         over the NOR2 gates and out to the bottom edge
 VSS            Metal1    P+ substrate-tie ring
 VDD            Metal1    N-well tie ring
 =============  ========  =================================================
@@ -687,39 +720,54 @@ The table gives the checks of the drawn cell and the runs that made them.
      - Run
      - Result
    * - DRC, LVS, PEX
-     - ``signoff run signoff/read_path.toml --only drc,lvs,pex``
+     - ``signoff run signoff/read_path.toml --only drc,lvs,pex -j 2``
      - pass on all six cells
    * - kit KLayout LVS
      - ``make kit-lvs``
      - Comparison mode PASS, 0 errors
    * - guard rings
      - ``make guard-ring``
-     - both rings closed, with 232 and 176 contacts, holding 16 of 16 nMOS
-       and 12 of 12 pMOS islands
+     - both rings closed, with 126 and 100 contacts, holding 14 of 14 nMOS
+       and 9 of 9 pMOS islands
+   * - generator
+     - ``tclsh tests/sense_amp_layout.test``
+     - 29 of 29 cases pass: the sheet's sizes, the envelope's corners and
+       unequal switch and gate widths in both orders draw within 14.88 x
+       25 um, and a case just past each limit stops with its message
+
+Six sizings at the envelope's corners, among them the largest and least
+sizes above, were also written with their schematics into a copy of the
+worktree by hand, and there ``signoff run signoff/read_path.toml --only
+drc,lvs -j 2`` passed on each. ``make kit-lvs`` and ``make guard-ring``
+passed on three of them. These runs are not part of ``make test``.
 
 Magic's extraction, ``signoff extract signoff/read_path.toml sense_amp``,
-gives 118.59 fF of wiring capacitance in all. The table sums the wiring
+gives 66.71 fF of wiring capacitance in all. The table sums the wiring
 capacitors on each signal net of that netlist.
 
 =============  ===========
 Net            Wiring (fF)
 =============  ===========
-INP            9.24
-INN            9.43
-FP             20.26
-FN             20.17
-OP             29.74
-ON             29.84
-SAE            35.46
-DOUT           11.27
-DOUTB          11.40
+INP            2.34
+INN            1.97
+FP             9.52
+FN             9.56
+OP             19.44
+ON             19.43
+OPB            4.23
+ONB            4.23
+SAE            8.10
+TAIL           5.29
+DOUT           8.32
+DOUTB          8.21
 =============  ===========
 
-The wiring on each input adds to the bitline's load, mostly towards the
-VSS shields. The same extraction of an earlier drawing without the
-shields, with the latch pairs in one finger, gave each input about 2.2 fF to
-SAE and about 2.2 fF to its latch output. Now each carries less than
-0.01 fF to either.
+OP and ON carry like wiring within 0.01 fF, and FP and FN within 0.04 fF.
+Of OP's and ON's wiring, 7.24 fF lies between the two, mostly between
+their neighbouring columns and tracks. Each input carries less than 0.02
+fF to SAE, OP or ON. The first layout, 14.88 x 54.51 um, had 35.46 fF on
+SAE, 29.7 to 29.8 fF on OP and ON, 20.2 to 20.3 fF on FP and FN and 9.2 to
+9.4 fF on the inputs.
 
 .. image:: sense_amp.png
    :width: 300

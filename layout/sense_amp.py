@@ -90,7 +90,7 @@ PORTS = {"INP": "top", "INN": "top", "DOUT": "bottom", "DOUTB": "bottom",
 SLOTS = {
     "pair": [["VSS"], ["FP"], ["TAIL"], ["FN"], ["VSS"]],
     "latch n": [["FP"], ["OP"], ["ON"], ["FN"]],
-    "nor n": [["VSS"], ["DOUT"], ["OPB", "ONB"], ["DOUTB"]],
+    "nor n": [["VSS"], ["DOUTB"], ["OPB", "ONB"], ["DOUT"]],
     "latch p": [["OP"], ["VDD"], ["ON"]],
     "nor p": [["VDD"], ["DOUT"], ["FP"], ["OP", "OPB", "ONB"], ["ON"], ["FN"], ["DOUTB"]],
 }
@@ -335,7 +335,7 @@ class Layouter:
 
 
 def floorplan(rows, layouter):
-    """Return the rows from the top of the cell down, and the NOR2 blocks' left edge.
+    """Return the rows from the top of the cell down.
 
     The nMOS rows are the pair with the tail, the latch nMOS and the
     inverter and NOR2 nMOS; the pMOS rows are the latch pMOS and the
@@ -407,7 +407,7 @@ def floorplan(rows, layouter):
     for device in drawn:
         if device not in DEVICES:
             c.fail(f"layout: {device} is placed but is not in the schematic")
-    return placed, nor_left
+    return placed
 
 
 class Bar:
@@ -561,8 +561,8 @@ def lone_nets():
             and all(gate != net for _, _, gate, _ in DEVICES.values())}
 
 
-def main():
-    params = globals().get("params", "build/params/sense_amp.tcl")
+def read_sizes(params):
+    """Return the sheet rows of a parameters file, stopping outside the envelope."""
     rows = c.read_params(params)
     load_devices()
     print(f"layout: sense_amp from {params} and the devices of {SCHEMATIC_WRITER}")
@@ -570,12 +570,18 @@ def main():
         kind, finger, length, fingers = shape(rows, name)
         print(f"layout: {name} {kind} {fingers} x {finger:.2f}/{length:.2f} um")
     check_envelope(rows)
+    return rows
+
+
+def main():
+    params = globals().get("params", "build/params/sense_amp.tcl")
+    rows = read_sizes(params)
 
     layout = c.new_layout()
     top = layout.create_cell("sense_amp")
     box = lambda name, *edges: c.box(top, layout, name, *edges)  # noqa: E731
     layouter = Layouter(layout)
-    placed, nor_left = floorplan(rows, layouter)
+    placed = floorplan(rows, layouter)
     by_name = {row.name: row for row in placed}
     width = COLUMNS_WIDTH
     centre = width // 2
@@ -591,8 +597,8 @@ def main():
             f"{item.label} {' '.join(item.pads)}" for item, _, _, _, _, _ in sorted(row.placed, key=lambda p: p[1])))
 
     # Find each pad's tracks: the slots of its net, or none for a lone net
-    # A dummy's pads take the row's supply track, or a Metal1 bridge to the
-    # ring where the row has none.
+    # A dummy's pads take the row's supply track, or a bridge to the ring
+    # where the row has none.
     tracks = {}  # (row name, slot): {net: [x]}
     reach = {}   # (row name, pad x): highest slot centre it needs
     for row in placed:
@@ -611,7 +617,6 @@ def main():
                 reach[(row.name, x)] = max(reach.get((row.name, x), 0), y)
 
     # Find each row's extent on each layer, relative to its Activ bottom
-    zone_m2 = {"pair": True, "latch n": True, "nor n": True, "latch p": True, "nor p": True}
     extents = {}
     for row in placed:
         activ = row.top()
@@ -629,7 +634,7 @@ def main():
             "activ": activ, "head_top": head_top, "poly_top": poly_top, "m1_top": m1_top, "m2_top": m2_top,
             "poly_bottom": -(HEAD + HEAD_SIZE // 2) if bottom_heads else -POLY_END,
             "m1_bottom": -(HEAD + BAR_HALF) if bottom_heads else 0,
-            "m2_bottom": -(HEAD + ZONE_HALF) if bottom_heads and zone_m2[row.name] else row.slot(0) - TRACK // 2,
+            "m2_bottom": -(HEAD + ZONE_HALF) if bottom_heads else row.slot(0) - TRACK // 2,
         }
 
     def gap(upper, lower):
