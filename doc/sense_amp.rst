@@ -588,7 +588,7 @@ which runs
 You can name another params file with ``-rd params=FILE``.
 
 The cell is 14.88 um wide, the width of four shielded bit cell columns,
-and 20.21 um tall with the sheet's present sizes. The floorplan is made
+and 21.21 um tall with the sheet's present sizes. The floorplan is made
 for the sizing envelope below, and the generator stops with a message that
 names the row and the limit when a row lies outside it. It also stops when
 a row does not fit inside the rings or the cell grows past 25 um. The
@@ -675,8 +675,8 @@ signoff's lvs check (``sense_amp.area_um2``).
 ======================================  ==================
 Figure                                  Value
 ======================================  ==================
-cell, the sheet's sizes                 14.88 x 20.21 um
-area                                    300.72 um2
+cell, the sheet's sizes                 14.88 x 21.21 um
+area                                    315.60 um2
 widest row, the pair                    8.64 um
 spare inside the rings beside it        4.42 um
 cell, the envelope's largest sizes      14.88 x 23.86 um
@@ -727,7 +727,7 @@ The table gives the checks of the drawn cell and the runs that made them.
      - Comparison mode PASS, 0 errors
    * - guard rings
      - ``make guard-ring``
-     - both rings closed, with 126 and 100 contacts, holding 14 of 14 nMOS
+     - both rings closed, with 130 and 100 contacts, holding 14 of 14 nMOS
        and 9 of 9 pMOS islands
    * - generator
      - ``tclsh tests/sense_amp_layout.test``
@@ -742,29 +742,32 @@ drc,lvs -j 2`` passed on each. ``make kit-lvs`` and ``make guard-ring``
 passed on three of them. These runs are not part of ``make test``.
 
 Magic's extraction, ``signoff extract signoff/read_path.toml sense_amp``,
-gives 66.71 fF of wiring capacitance in all. The table sums the wiring
+gives 67.88 fF of wiring capacitance in all. The table sums the wiring
 capacitors on each signal net of that netlist.
 
 =============  ===========
 Net            Wiring (fF)
 =============  ===========
-INP            2.34
-INN            1.97
-FP             9.52
-FN             9.56
-OP             19.44
-ON             19.43
+INP            2.35
+INN            1.98
+FP             10.06
+FN             10.08
+OP             19.76
+ON             20.03
 OPB            4.23
 ONB            4.23
-SAE            8.10
+SAE            8.39
 TAIL           5.29
-DOUT           8.32
-DOUTB          8.21
+DOUT           8.24
+DOUTB          8.20
 =============  ===========
 
-OP and ON carry like wiring within 0.01 fF, and FP and FN within 0.04 fF.
-Of OP's and ON's wiring, 7.24 fF lies between the two, mostly between
-their neighbouring columns and tracks. Each input carries less than 0.02
+FP and FN carry like wiring within 0.02 fF, and OP and ON within 0.27
+fF. The difference is ON's dummy neighbour in the latch nMOS, whose 5 um
+fingers are longer than the 2 um of OP's in the latch pMOS, so it grows
+with the difference of the two widths. Of OP's and ON's wiring, 7.34 fF
+lies between the two, mostly between their neighbouring columns and
+tracks. Each input carries less than 0.02
 fF to SAE, OP or ON. The first layout, 14.88 x 54.51 um, had 35.46 fF on
 SAE, 29.7 to 29.8 fF on OP and ON, 20.2 to 20.3 fF on FP and FN and 9.2 to
 9.4 fF on the inputs.
