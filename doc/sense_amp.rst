@@ -588,7 +588,7 @@ which runs
 You can name another params file with ``-rd params=FILE``.
 
 The cell is 14.88 um wide, the width of four shielded bit cell columns,
-and 21.21 um tall with the sheet's present sizes. The floorplan is made
+and 21.62 um tall with the sheet's present sizes. The floorplan is made
 for the sizing envelope below, and the generator stops with a message that
 names the row and the limit when a row lies outside it. It also stops when
 a row does not fit inside the rings or the cell grows past 25 um. The
@@ -615,11 +615,11 @@ of the cell down,
 Row       Devices, left to right                              Region
 ========  ==================================================  ===========
 pair      MT, dummy, M1 M1, M2 M2, M2 M2, M1 M1, dummy, MT    P+ ring
-latch n   dummy, M4, M3, M3, M4, dummy                        P+ ring
-nor n     MR2, MR1, MJA, MIA, MQ1, MQ2                        P+ ring
-latch p   dummy, M5, M6, M6, M5, dummy                        N-well ring
-nor p     MR3, MR4, MJB, M7, ME1, M8, M9, MF1, M10, MIB,      N-well ring
-          MQ4, MQ3
+latch n   dummy, M3, M4, dummy, M4, M3, dummy                 P+ ring
+nor n     MJA, MR2, MR1, MQ1, MQ2, MIA                        P+ ring
+latch p   dummy, M5, M6, dummy, M6, M5, dummy                 N-well ring
+nor p     MJB, MR3, MR4, M7, ME1, M8, M9, MF1, M10, MQ4,      N-well ring
+          MQ3, MIB
 ========  ==================================================  ===========
 
 The input pair is one ABBA row of all eight fingers on one Activ. Each
@@ -629,43 +629,51 @@ pads between TAIL pads. The tail's fingers stand outside the pair's
 dummies, one at each end, or one at the left end when the sheet gives MT
 one finger.
 
-The latch nMOS is one row too, with M4 outside and M3 inside. M3 and M4
-share no net, so each device's half stands on its own Activ, mirrored about
-the centre line. ON's pads face the dummies and FP's face FN's. In the
-latch pMOS, M5 and M6 share their VDD pad in each half and OP's pads face
-the dummies. Each of OP and ON therefore sees one supply dummy beside it.
-The switches stand on one Activ in the order VDD, M7, OP, ME1, ON, M8, VDD,
-M9, FP, MF1, FN, M10, VDD, with all their gates on SAE. The output
-inverter and NOR2 of the OP side stand right of the centre, and those of
-the ON side mirror them on the left.
+The latch nMOS is one ABBA row too, with M3 outside and M4 inside and a
+dummy in the middle as well as at the ends. M3 and M4 share no net, so
+each device's half stands on its own Activ, mirrored about the centre
+line. With one finger a half, OP's pads face the outer dummies, ON's the
+middle one and FP's face FN's. With two fingers a half, FP and FN take
+those places and OP and ON lie inside the halves. The latch pMOS follows
+the same plan, M5 and M6 sharing their VDD pad in each half, OP's pads
+facing the outer dummies and ON's the middle one. Each of the matched nets
+therefore sees like neighbours. The switches stand on one Activ in the
+order VDD, M7, OP, ME1, ON, M8, VDD, M9, FP, MF1, FN, M10, VDD, with all
+their gates on SAE. The NOR2 of the OP side stands right of them with its
+inverter outside it, and the ON side mirrors them on the left.
 
 Each dummy is one finger of its row's devices' size on its own Activ, with
-gate, source and drain on the bulk net, VSS or VDD. Signoff's LVS and the
-kit's KLayout LVS both drop such a device. In deep mode the kit's deck
-keeps the dummies of a row whose PCells touch nothing else and drops those
-whose neighbours abut, so the generator copies each dummy's Activ into the
-top cell, and the deck then drops them all. A dummy reaches its supply on
-its row's supply track, or on a short Metal2 bridge to the ring where the
-row has none, so that the ring's Metal1 stays a plain ring.
+gate, source and drain on the bulk net, VSS or VDD, which its row's supply
+track brings it. Signoff's LVS and the kit's KLayout LVS both drop such a
+device. In deep mode the kit's deck keeps the dummies of a row whose PCells
+touch nothing else and drops those whose neighbours abut, so the generator
+copies each dummy's Activ into the top cell, and the deck then drops them
+all.
 
 The pair's gates are contacted on poly heads above its row, and every other
 gate below its row. A Metal1 bar joins the contacts of neighbouring gates
 of one net. The pads rise on their PCell Metal1 to Metal2 tracks that run
 across the row over its Activ, spread over its height where it is tall
 enough, and the tracks and bars of a net join on Metal3 columns. SAE runs
-in the middle column. OP and ON each take one column beside it and one
-further out on the other side, so that each has SAE on one side and the
-other latch output on the other. FP and FN take the next columns, and the
-gates of the NOR2 devices set the columns of OPB, ONB, DOUT and DOUTB. The
-track orders put the nets of a mirrored pair at like places, and the
-generator lengthens each of their tracks and columns to its partner's
-mirror image, so that they carry like wiring. INP and INN run only from
-the pair's gates up to the top edge, with INP's two outer bars joined
-above the pair. SAE and the latch outputs stay below the pair's Activ.
+on the centre line. FP and FN take the next columns, then OP over its
+gates in both latch rows, then ON, then FP and FN again, at one spacing on
+each side, so that OP and ON each see FP or FN on one side and the other
+latch output on the other. The inverters' gates have a column of their
+own, and the gates of the NOR2 devices set the columns of OPB, ONB, DOUT
+and DOUTB. The generator lengthens the tracks, gate-zone pieces and columns
+of each mirrored pair of nets to each other's mirror image where that
+clears the other nets, so that they carry like wiring. INP and INN run only
+from the pair's gates up to the top edge, with INP's two outer bars joined
+above the pair, and SAE and the latch outputs stay below the pair's Activ.
 
-Magic reads Via1 and Via2 grown by 110 nm, so two vias of different nets
-at the kit's least space of 220 nm would merge into one cut and short their
-nets. The columns therefore stand 0.42 um apart, and the generator stops
+Two details keep the systematic offset small. The tracks of FP, OP, ON and
+FN over the switches lie above the switches' Activ, so that no column of a
+latch output reaches SAE's bar under the switches. With SAE's bar under the
+columns of OP but not of ON, the nominal offset at tt of the extracted cell
+moved by about 50 mV for each fF of that difference. Magic also reads
+Via1 and Via2 grown by 110 nm, so two vias of different nets at the kit's
+least space of 220 nm would merge into one cut and short their nets. The
+columns therefore stand at least 0.42 um apart, and the generator stops
 when two vias of different nets stand nearer than 415 nm in a row or a
 column.
 
@@ -675,12 +683,12 @@ signoff's lvs check (``sense_amp.area_um2``).
 ======================================  ==================
 Figure                                  Value
 ======================================  ==================
-cell, the sheet's sizes                 14.88 x 21.21 um
-area                                    315.60 um2
-widest row, the pair                    8.64 um
-spare inside the rings beside it        4.42 um
-cell, the envelope's largest sizes      14.88 x 23.86 um
-cell, the envelope's least sizes        14.88 x 16.71 um
+cell, the sheet's sizes                 14.88 x 21.62 um
+area                                    321.71 um2
+widest rows, nor n and nor p            9.69 um
+spare beside them                       3.37 um
+cell, the envelope's largest sizes      14.88 x 24.89 um
+cell, the envelope's least sizes        14.88 x 17.12 um
 ======================================  ==================
 
 Ports
@@ -698,10 +706,10 @@ INP, INN       Metal3    columns 0.42 um left and right of the centre,
                          from the pair's gates up to the top edge
 SAE            Metal3    column on the centre line, from the tail's gates
                          down to the switches
-OP, ON         Metal3    two columns each, OP 0.42 um left and 0.84 um
-                         right of the centre and ON the mirror of it,
-                         from the latch nMOS down to the switches
-DOUT, DOUTB    Metal3    columns 3.83 um right and left of the centre,
+OP, ON         Metal3    columns 1.11 um (OP) and 1.80 um (ON) each side
+                         of the centre, labelled on the left one, from the
+                         latch nMOS down to the switches
+DOUT, DOUTB    Metal3    columns 3.42 um right and left of the centre,
                          over the NOR2 gates and out to the bottom edge
 VSS            Metal1    P+ substrate-tie ring
 VDD            Metal1    N-well tie ring
@@ -727,50 +735,76 @@ The table gives the checks of the drawn cell and the runs that made them.
      - Comparison mode PASS, 0 errors
    * - guard rings
      - ``make guard-ring``
-     - both rings closed, with 130 and 100 contacts, holding 14 of 14 nMOS
-       and 9 of 9 pMOS islands
+     - both rings closed, with 130 and 102 contacts, holding 15 of 15 nMOS
+       and 10 of 10 pMOS islands
    * - generator
      - ``tclsh tests/sense_amp_layout.test``
      - 29 of 29 cases pass: the sheet's sizes, the envelope's corners and
        unequal switch and gate widths in both orders draw within 14.88 x
        25 um, and a case just past each limit stops with its message
 
-Six sizings at the envelope's corners, among them the largest and least
-sizes above, were also written with their schematics into a copy of the
-worktree by hand, and there ``signoff run signoff/read_path.toml --only
-drc,lvs -j 2`` passed on each. ``make kit-lvs`` and ``make guard-ring``
-passed on three of them. These runs are not part of ``make test``.
+Six sizings at the envelope's corners were also written with their
+schematics into a copy of the worktree by hand. There ``signoff run
+signoff/read_path.toml --only drc,lvs -j 2`` passed on each, and ``make
+kit-lvs`` and ``make guard-ring`` passed on three of them, the largest,
+the mixed and the 4 x 5 um latch sizes of the table below. These runs are
+not part of ``make test``.
 
 Magic's extraction, ``signoff extract signoff/read_path.toml sense_amp``,
-gives 67.88 fF of wiring capacitance in all. The table sums the wiring
+gives 73.03 fF of wiring capacitance in all. The table sums the wiring
 capacitors on each signal net of that netlist.
 
 =============  ===========
 Net            Wiring (fF)
 =============  ===========
-INP            2.35
-INN            1.98
-FP             10.06
-FN             10.08
-OP             19.76
-ON             20.03
-OPB            4.23
-ONB            4.23
-SAE            8.39
-TAIL           5.29
-DOUT           8.24
-DOUTB          8.20
+INP            2.36
+INN            1.99
+FP             15.60
+FN             15.57
+OP             16.12
+ON             16.48
+OPB            5.84
+ONB            5.74
+SAE            9.20
+TAIL           5.47
+DOUT           7.28
+DOUTB          8.31
 =============  ===========
 
-FP and FN carry like wiring within 0.02 fF, and OP and ON within 0.27
-fF. The difference is ON's dummy neighbour in the latch nMOS, whose 5 um
-fingers are longer than the 2 um of OP's in the latch pMOS, so it grows
-with the difference of the two widths. Of OP's and ON's wiring, 7.34 fF
-lies between the two, mostly between their neighbouring columns and
-tracks. Each input carries less than 0.02
-fF to SAE, OP or ON. The first layout, 14.88 x 54.51 um, had 35.46 fF on
-SAE, 29.7 to 29.8 fF on OP and ON, 20.2 to 20.3 fF on FP and FN and 9.2 to
-9.4 fF on the inputs.
+Each input carries less than 0.02 fF to SAE, OP or ON, and OP and ON each
+carry less than 0.15 fF to SAE. The first layout, 14.88 x 54.51 um, had
+35.46 fF on SAE, 29.7 to 29.8 fF on OP and ON, 20.2 to 20.3 fF on FP and
+FN and 9.2 to 9.4 fF on the inputs.
+
+The offset bench is very sensitive to unlike wiring on the matched nets.
+On the extracted cell at tt with the nominal models, 0.5 fF more on ON
+than on OP moved the offset by about 8.5 mV, and 0.5 fF more on FN than on
+FP by about 4.5 mV. The table gives the offset of the bench's bisection
+with the nominal models at tt, from ``benches/offset.sp`` run by hand with
+``mos_tt`` in place of ``mos_tt_mismatch`` on the schematic and on
+the extracted cell. The corners are those of the envelope above, each
+written and extracted in the copy of the worktree.
+
+=====================  ===============  ===============
+Sizing                 Schematic (mV)   Extracted (mV)
+=====================  ===============  ===============
+the sheet's            -0.53            +0.66
+largest                -1.16            -4.09
+least                  -0.16            +2.09
+mixed widths           -0.03            -1.09
+latch nMOS 4 x 2 um    -0.66            +8.16
+all tallest            -0.47            +0.91
+latch nMOS 4 x 5 um    -0.34            -8.28
+=====================  ===============  ===============
+
+The wiring adds about 1.2 mV at the sheet's sizes, and up to 8.8 mV with
+four latch nMOS fingers a device. In the 4 x 5 um case the tail's SAE bars
+lie over the latch's outer FP pads, which accounts for part of it, and
+several smaller unlike couplings add up to the rest. Rerun the offset on
+the extracted cell when the sheet's sizes change. ``signoff sim signoff/read_path.toml offset --samples
+30 -j 2`` on the extracted cell gave a sigma of 6.86 to 8.00 mV and a mean
+of +1.68 to +2.32 mV over the five corners. On the schematic the same run
+with ``--schematic`` gave 6.26 to 8.56 mV and -0.18 to +0.22 mV.
 
 .. image:: sense_amp.png
    :width: 300

@@ -89,10 +89,10 @@ PORTS = {"INP": "top", "INN": "top", "DOUT": "bottom", "DOUTB": "bottom",
 # Tracks over each row's Activ, bottom up; nets in one slot share it
 SLOTS = {
     "pair": [["VSS"], ["FP"], ["TAIL"], ["FN"], ["VSS"]],
-    "latch n": [["FP"], ["OP"], ["ON"], ["FN"]],
+    "latch n": [["FP"], ["OP"], ["VSS"], ["ON"], ["FN"]],
     "nor n": [["VSS"], ["DOUTB"], ["OPB", "ONB"], ["DOUT"]],
     "latch p": [["OP"], ["VDD"], ["ON"]],
-    "nor p": [["VDD"], ["DOUT"], ["FP"], ["OP", "OPB", "ONB"], ["ON"], ["FN"], ["DOUTB"]],
+    "nor p": [["VDD"], ["OPB", "ONB"], ["DOUT"], ["FP"], ["OP"], ["ON"], ["FN"], ["DOUTB"]],
 }
 
 # Devices: sheet row, drain, gate, source, filled from the schematic writer
@@ -226,7 +226,7 @@ class Row:
         self.placed = []      # (block, origin x, PCell, pads, gates, Activ)
         self.y = 0
         self.slots = SLOTS[name]
-        self.dummy_tie = "track" if any(net in SUPPLIES for slot in self.slots for net in slot) else "bridge"
+        self.floor = {}  # least slot centre of some nets
 
     def pads(self):
         """Yield (x, net, Activ top, block) of every pad, shared pads once."""
@@ -255,7 +255,12 @@ class Row:
         spread = self.top() // (count + 1)
         if spread >= PITCH and spread - TRACK // 2 >= SLOT_FIRST - TRACK // 2:
             return snap(spread * (index + 1))
-        return SLOT_FIRST + index * PITCH
+        y = SLOT_FIRST
+        for number in range(index + 1):
+            if number:
+                y += PITCH
+            y = max([y] + [self.floor.get(net, 0) for net in self.slots[number]])
+        return y
 
     def left(self):
         return min(origin + activ.left for _, origin, _, _, _, activ in self.placed)
@@ -335,7 +340,7 @@ class Layouter:
 
 
 def floorplan(rows, layouter):
-    """Return the rows from the top of the cell down.
+    """Return the rows from the top of the cell down, and the columns about the centre line.
 
     The nMOS rows are the pair with the tail, the latch nMOS and the
     inverter and NOR2 nMOS; the pMOS rows are the latch pMOS and the
@@ -360,18 +365,36 @@ def floorplan(rows, layouter):
     if tail == 2:
         layouter.place(pair, [block(rows, "MT", 1, "drain")], left=high + ACTIV_SPACE)
 
-    # Latch nMOS as B A A B, no pads shared between M3 and M4
-    # ON stands next to the dummies here and OP next to them in the pMOS
-    # latch, and FP and FN face each other, so that the matched nets see
-    # like neighbours.
+    # Latch nMOS as A B B A with a dummy in the middle as well
+    # M3 and M4 share no net, so each half of a device stands on its own
+    # Activ. The pads next to the outer and middle dummies belong to
+    # mirrored nets, OP and ON or FP and FN, and FP faces FN, so that the
+    # matched nets see like neighbours.
     unit = shape(rows, "M3")[3] // 2
-    left_half = [dummy(rows, "M3"), block(rows, "M4", unit, "drain"),
-                 block(rows, "M3", unit, "source" if unit % 2 else "drain")]
-    layouter.place(latch_n, left_half + mirror_group(left_half), centre=0)
+    left_half = [dummy(rows, "M3"), block(rows, "M3", unit, "drain" if unit % 2 else "source"),
+                 block(rows, "M4", unit, "source")]
+    layouter.place(latch_n, left_half + [dummy(rows, "M3")] + mirror_group(left_half), centre=0)
 
-    # Latch pMOS as A B B A, M5 and M6 sharing VDD in each half
+    # Latch pMOS the same way, M5 and M6 sharing VDD in each half
     left_half = [dummy(rows, "M5"), block(rows, "M5", 1, "drain"), block(rows, "M6", 1, "source", "abut")]
-    layouter.place(latch_p, left_half + mirror_group(left_half), centre=0)
+    layouter.place(latch_p, left_half + [dummy(rows, "M5")] + mirror_group(left_half), centre=0)
+
+    # Set the columns: SAE on the centre line, then FP or FN, OP, ON and
+    # FP or FN again on each side at one spacing, OP's over its gates in
+    # both latch rows, so that OP and ON each see FP or FN and the other
+    def window(row, net):
+        bar = next(bar for bar in zone_bars(row, "bottom") if bar.net == net and bar.high < 0)
+        return -(bar.free_high - 105), -(bar.free_low + 105)
+    near = max(window(latch_n, "OP")[0], window(latch_p, "OP")[0])
+    far = min(window(latch_n, "OP")[1], window(latch_p, "OP")[1])
+    if near > far:
+        near = far = (sum(window(latch_n, "OP")) + sum(window(latch_p, "OP"))) / 4
+    inner = COLUMN_PITCH
+    output = max(2 * COLUMN_PITCH, snap((near + far) / 2))
+    spacing = output - inner
+    offsets = {"FP": inner, "OP": output, "ON": output + spacing, "FP2": output + 2 * spacing}
+    columns = {"SAE": [0], "OP": [-offsets["OP"], offsets["OP"]], "ON": [-offsets["ON"], offsets["ON"]],
+               "FP": [-offsets["FP"], -offsets["FP2"]], "FN": [offsets["FP"], offsets["FP2"]]}
 
     # Switches on one Activ, all gates on SAE
     chain = [block(rows, "M7", 1, "source"), block(rows, "ME1", 1, "drain", "may"),
@@ -379,19 +402,33 @@ def floorplan(rows, layouter):
              block(rows, "MF1", 1, "drain", "may"), block(rows, "M10", 1, "drain", "may")]
     low, high = layouter.place(nor_p, chain, centre=0)
 
-    # Inverter and NOR2 pMOS of the OP side right of the switches, mirrored left
-    inverter = [block(rows, "MIB", 1, "source")]
-    nor = [block(rows, "MQ4", 1, "drain"), block(rows, "MQ3", 1, "drain", "abut")]
-    _, inverter_right = layouter.place(nor_p, inverter, left=high + ACTIV_SPACE)
-    nor_left, _ = layouter.place(nor_p, nor, left=inverter_right + ACTIV_SPACE)
-    layouter.place(nor_p, mirror_group(inverter), right=-(high + ACTIV_SPACE))
-    layouter.place(nor_p, mirror_group(nor), right=-(inverter_right + ACTIV_SPACE))
+    # Keep the tracks that the latch and pair outputs' columns reach above the switches
+    # SAE's bar under the switches would otherwise lie under the columns of
+    # OP but not of ON. The offset bench moved by about 50 mV for each fF
+    # of SAE on one latch output alone.
+    # DOUT keeps its place just under FP, as DOUTB's just over FN.
+    switches_top = max(layouter.pcell(item)[3].top for item in chain)
+    nor_p.floor = {"DOUT": switches_top - PITCH, "FP": switches_top}
 
-    # Inverter and NOR2 nMOS under the same gate columns
-    group = [block(rows, "MIA", 1, "drain"), block(rows, "MQ1", 1, "source", "may"),
-             block(rows, "MQ2", 1, "drain", "abut")]
-    low, _ = layouter.place(nor_n, group, anchor=(1, nor_left))
-    layouter.place(nor_n, mirror_group(group), right=-low)
+    # NOR2 pMOS of the OP side right of the switches, its inverter outside it, mirrored left
+    # The NOR2's first gate, under the column of OPB, keeps a column's
+    # pitch from the outer column of FN.
+    nor = [block(rows, "MQ4", 1, "drain"), block(rows, "MQ3", 1, "drain", "abut")]
+    inverter = [block(rows, "MIB", 1, "drain")]
+    first_gate = layouter.pcell(nor[0])[2][0].center().x - layouter.pcell(nor[0])[3].left
+    nor_left = max(high + ACTIV_SPACE, snap(offsets["FP2"] + COLUMN_PITCH - first_gate))
+    _, nor_right = layouter.place(nor_p, nor, left=nor_left)
+    layouter.place(nor_p, inverter, left=nor_right + ACTIV_SPACE)
+    layouter.place(nor_p, mirror_group(nor), right=-nor_left)
+    layouter.place(nor_p, mirror_group(inverter), right=-(nor_right + ACTIV_SPACE))
+
+    # NOR2 and inverter nMOS under the same gate columns
+    nor = [block(rows, "MQ1", 1, "source"), block(rows, "MQ2", 1, "drain", "abut")]
+    inverter = [block(rows, "MIA", 1, "drain")]
+    _, nor_right = layouter.place(nor_n, nor, left=nor_left)
+    layouter.place(nor_n, inverter, left=nor_right + ACTIV_SPACE)
+    layouter.place(nor_n, mirror_group(nor), right=-nor_left)
+    layouter.place(nor_n, mirror_group(inverter), right=-(nor_right + ACTIV_SPACE))
 
     # Check that every device of the schematic is drawn with all its fingers
     placed = [pair, latch_n, nor_n, latch_p, nor_p]
@@ -407,7 +444,7 @@ def floorplan(rows, layouter):
     for device in drawn:
         if device not in DEVICES:
             c.fail(f"layout: {device} is placed but is not in the schematic")
-    return placed
+    return placed, columns
 
 
 class Bar:
@@ -581,7 +618,7 @@ def main():
     top = layout.create_cell("sense_amp")
     box = lambda name, *edges: c.box(top, layout, name, *edges)  # noqa: E731
     layouter = Layouter(layout)
-    placed = floorplan(rows, layouter)
+    placed, columns = floorplan(rows, layouter)
     by_name = {row.name: row for row in placed}
     width = COLUMNS_WIDTH
     centre = width // 2
@@ -597,13 +634,11 @@ def main():
             f"{item.label} {' '.join(item.pads)}" for item, _, _, _, _, _ in sorted(row.placed, key=lambda p: p[1])))
 
     # Find each pad's tracks: the slots of its net, or none for a lone net
-    # A dummy's pads take the row's supply track, or a bridge to the ring
-    # where the row has none.
     tracks = {}  # (row name, slot): {net: [x]}
     reach = {}   # (row name, pad x): highest slot centre it needs
     for row in placed:
         for x, net, activ_top, item in row.pads():
-            if net in lone or (item.label == "D" and row.dummy_tie == "bridge"):
+            if net in lone:
                 continue
             slots = [index for index, slot in enumerate(row.slots) if net in slot]
             if not slots:
@@ -718,52 +753,35 @@ def main():
             for x in (bar.low, bar.high - 160):
                 box("Metal1", centre + x, head - BAR_HALF, centre + x + 160, row.y)
 
-    # Bridge the dummies of a row without a supply track to the ring beside them
-    # The bridge runs on Metal2 in the first track's slot, so that the
-    # ring's Metal1 stays a plain ring around the devices.
-    bridges = {}  # row name: [(net, low, high)]
-    for row in placed:
-        if row.dummy_tie != "bridge":
-            continue
-        ordered = sorted(row.placed, key=lambda p: p[1])
-        y = row.y + row.slot(0)
-        for end, ring_x in ((ordered[0], inner_left - RING / 2), (ordered[-1], inner_right + RING / 2)):
-            item, origin, _, pads, _, activ = end
-            if item.label != "D":
-                c.fail(f"layout: row {row.name} has no track for its dummies, which must stand at its ends")
-            pad = pads[0] if ring_x < centre else pads[-1]
-            x = centre + origin + pad.center().x
-            net = item.gate
-            via1(top, layout, net, x, y)
-            via1(top, layout, net, ring_x, y, pad=False)
-            low, high = sorted((ring_x, x))
-            box("Metal2", low - VIA_END, y - TRACK / 2, high + VIA_END, y + TRACK / 2)
-            bridges.setdefault(row.name, []).append((net, low - VIA_END, high + VIA_END))
-
-    # Set the columns: SAE in the middle, the latch outputs crossed about it
-    # OP and ON each take one column near the middle and one further out,
-    # on opposite sides, so that each sees SAE and the other on one side.
+    # Set the NOR2 and inverter gates' columns over their gates
+    # The inverters' columns join their gates in both NOR2 rows to the
+    # latch output's track over the switches.
     gate_x = {item.label: centre + x for x, _, _, _, item in nor_p.gates()}
-    columns = {
-        "SAE": [centre], "OP": [centre - COLUMN_PITCH, centre + 2 * COLUMN_PITCH],
-        "ON": [centre + COLUMN_PITCH, centre - 2 * COLUMN_PITCH],
-        "FP": [centre - 3 * COLUMN_PITCH], "FN": [centre + 3 * COLUMN_PITCH],
-        "OPB": [gate_x["MQ4"]], "ONB": [gate_x["MR4"]], "DOUT": [gate_x["MQ3"]], "DOUTB": [gate_x["MR3"]],
-    }
-    for device, net in (("MQ1", "OPB"), ("MQ2", "DOUT"), ("MR1", "ONB"), ("MR2", "DOUTB")):
+    columns = {net: [centre + x for x in xs] for net, xs in columns.items()}
+    columns.update({"OPB": [gate_x["MQ4"]], "ONB": [gate_x["MR4"]], "DOUT": [gate_x["MQ3"]],
+                    "DOUTB": [gate_x["MR3"]]})
+    inverters = {"OP": gate_x["MIB"], "ON": gate_x["MJB"]}
+    for device, net in (("MQ1", "OPB"), ("MQ2", "DOUT"), ("MR1", "ONB"), ("MR2", "DOUTB"),
+                        ("MIA", "OP"), ("MJA", "ON")):
         x = next(centre + x for x, _, _, _, item in nor_n.gates() if item.label == device)
-        if x != columns[net][0]:
+        if x != inverters.get(net, columns[net][0]):
             c.fail(f"layout: the gate of {device} is not under the column of {net}")
-    column_rows = {
-        "SAE": ({"pair", "nor p"}, set()),
-        "OP": ({"latch n", "nor n", "latch p", "nor p"}, {"latch n", "latch p", "nor p"}),
-        "FP": (set(), {"pair", "latch n", "nor p"}),
-        "OPB": ({"nor n", "nor p"}, {"nor n", "nor p"}),
-        "DOUT": ({"nor n", "nor p"}, {"nor n", "nor p"}),
-    }
-    for net in list(column_rows):
-        if net in MIRROR_NET:
-            column_rows[MIRROR_NET[net]] = column_rows[net]
+
+    # Note each column's gate zones and tracks
+    uses = {}  # (net, x): (rows whose gate zone it joins, rows whose tracks it joins)
+    plan = {"SAE": ({"pair", "nor p"}, set()),
+            "OP": ({"latch n", "latch p"}, {"latch n", "latch p", "nor p"}),
+            "FP": (set(), {"pair", "latch n", "nor p"}),
+            "OPB": ({"nor n", "nor p"}, {"nor n", "nor p"}),
+            "DOUT": ({"nor n", "nor p"}, {"nor n", "nor p"})}
+    for net, use in list(plan.items()):
+        plan[MIRROR_NET.get(net, net)] = use
+    for net, xs in columns.items():
+        for x in xs:
+            uses[(net, x)] = plan[net]
+    for net, x in inverters.items():
+        columns[net].append(x)
+        uses[(net, x)] = ({"nor n", "nor p"}, {"nor p"})
     vias2 = {}  # (net, column x): [y]
 
     # Join the gate zones' bars to their columns
@@ -771,8 +789,7 @@ def main():
         row = by_name[name]
         if name == "pair" and side == "top":
             continue
-        available = {net: [x - centre for x in xs] for net, xs in columns.items()
-                     if name in column_rows[net][0]}
+        available = {net: [x - centre for x in xs if name in uses[(net, x)][0]] for net, xs in columns.items()}
         pieces = route_zone(row, bars, available)
         for bar in bars:
             if bar.dummy is not None:
@@ -790,6 +807,18 @@ def main():
             cut(top, layout, "Via2", bar.net, centre + x, head)
             vias2.setdefault((bar.net, centre + x), []).append(head)
             merged.setdefault(bar.net, []).append([low, high])
+
+        # Add to each net the mirror image of its partner's pieces, where it clears the others
+        for net in list(merged):
+            partner = MIRROR_NET.get(net)
+            if partner not in merged:
+                continue
+            others = [span for other, spans in merged.items() if other != net for span in spans]
+            for low, high in list(merged[partner]):
+                image = [-high, -low]
+                if all(image[0] >= other_high + M2_SPACE or other_low >= image[1] + M2_SPACE
+                       for other_low, other_high in others):
+                    merged[net].append(image)
         for net, spans in merged.items():
             spans.sort()
             joined = [spans[0]]
@@ -834,7 +863,7 @@ def main():
         for index, slot in enumerate(row.slots):
             for net in slot:
                 xs = [centre + x for x in tracks.get((row.name, index), {}).get(net, [])]
-                xs += [x for x in columns.get(net, []) if row.name in column_rows.get(net, ((), ()))[1]]
+                xs += [x for x in columns.get(net, []) if row.name in uses[(net, x)][1]]
                 if net in SUPPLIES:
                     xs += [inner_left - RING / 2, inner_right + RING / 2]
                 if len(xs) < 2 and net not in SUPPLIES:
@@ -851,7 +880,7 @@ def main():
         # Draw the tracks, keeping those that share a slot apart
         for index, slot in enumerate(row.slots):
             y = row.y + row.slot(index)
-            drawn = list(bridges.get(row.name, [])) if index == 0 else []
+            drawn = []
             for net in slot:
                 if (index, net) not in spans:
                     continue
@@ -867,7 +896,7 @@ def main():
                 for x in tracks.get((row.name, index), {}).get(net, []):
                     via1(top, layout, net, centre + x, y)
                 for x in columns.get(net, []):
-                    if row.name in column_rows.get(net, ((), ()))[1]:
+                    if row.name in uses[(net, x)][1]:
                         cut(top, layout, "Via2", net, x, y)
                         vias2.setdefault((net, x), []).append(y)
                 if net in SUPPLIES:
@@ -895,12 +924,11 @@ def main():
             low = 0
         extent[(net, x)] = (low, high)
 
-    # Give each column its mirror's extent as well, for like lengths
+    # Give the columns of a net and its mirror that serve alike one extent, for like lengths
     for (net, x), (low, high) in list(extent.items()):
-        mirror = (MIRROR_NET.get(net), 2 * centre - x)
-        if mirror in extent:
-            other_low, other_high = extent[mirror]
-            extent[(net, x)] = (min(low, other_low), max(high, other_high))
+        group = [key for key in extent if key[0] in (net, MIRROR_NET.get(net))
+                 and uses.get(key) == uses.get((net, x))]
+        extent[(net, x)] = (min(extent[key][0] for key in group), max(extent[key][1] for key in group))
 
     # Draw the Metal3 columns
     spans = []
@@ -915,9 +943,10 @@ def main():
         if not any(span[0] == net for span in spans):
             c.fail(f"layout: the column of {net} joins nothing")
 
-    # Label each port or probed net on its first column
+    # Label each port or probed net on its column nearest the centre line, the left one of two
     for net, edge in PORTS.items():
-        x, low, high = next((x, low, high) for other, x, low, high in spans if other == net)
+        x, low, high = min(((x, low, high) for other, x, low, high in spans if other == net),
+                           key=lambda span: (abs(span[0] - centre), span[0]))
         label_y = {"top": height - 200, "bottom": 200}.get(edge, snap((low + high) / 2))
         c.label(top, layout, "Metal3", net, x, label_y, TRACK)
 
