@@ -588,7 +588,8 @@ which runs
 You can name another params file with ``-rd params=FILE``.
 
 The cell is 14.88 um wide, the width of four shielded bit cell columns,
-and 21.62 um tall with the sheet's present sizes. The floorplan is made
+and 21.62 um tall with the sheet's sizes of commit 32ff222, whose switches
+are 1/0.13 um. All the figures of this Layout part come from that sheet. The floorplan is made
 for the sizing envelope below, and the generator stops with a message that
 names the row and the limit when a row lies outside it. It also stops when
 a row does not fit inside the rings or the cell grows past 25 um. The
