@@ -751,71 +751,110 @@ which runs
 
 You can name another params file with ``-rd params=FILE``.
 
+The cell is 14.88 um wide, the width of four shielded bit cell columns,
+and 21.62 um tall with the sheet's sizes of commit 32ff222, whose switches
+are 1/0.13 um. All the figures of this Layout part come from that sheet. The floorplan is made
+for the sizing envelope below, and the generator stops with a message that
+names the row and the limit when a row lies outside it. It also stops when
+a row does not fit inside the rings or the cell grows past 25 um. The
+Checks below give the envelope's corners that were drawn and checked.
+
+==========================  ========  =============  ==============
+Rows                        Fingers   Finger (um)    L (um)
+==========================  ========  =============  ==============
+M1, the pair                4         2.0 to 3.5     0.25 to 0.35
+M3, the latch nMOS          2 or 4    2 to 5         0.35 to 0.5
+M5, the latch pMOS          2         1.5 to 3       0.25
+MT, the tail                1 or 2    1 to 3 in all  0.13
+M7, M9, ME, MF, switches    1         0.5 to 2       0.13
+MIN, MIP, MQN, MQP          1         0.5 to 2.5     0.13
+==========================  ========  =============  ==============
+
 The nMOS devices sit in the upper part of the cell inside a closed P+
-substrate-tie ring. The pMOS devices sit in the lower part inside a closed
+substrate-tie ring, and the pMOS devices in the lower part inside a closed
 N+ tie ring in the N-well. Each row is a line of PCells, abutted where two
-neighbours share a source. The rows are, from the top of the cell down,
+neighbours share a pad and have the same size. The rows are, from the top
+of the cell down,
 
-=================  ======================================  ================
-Row                Devices, left to right                  Region
-=================  ======================================  ================
-pair 2             dummy, M2, M2, M1, M1, dummy            P+ ring
-pair 1             dummy, M1, M1, M2, M2, dummy            P+ ring
-tail               MT                                      P+ ring
-latch n 2          dummy, M4, M3, dummy                    P+ ring
-latch n 1          dummy, M3, M4, dummy                    P+ ring
-nand n             MA1, MA2, MB2, MB1                      P+ ring
-latch p 2          dummy, M6, M5, dummy                    N-well ring
-latch p 1          dummy, M5, M6, dummy                    N-well ring
-nand p and reset   MA3, MA4, M9, M7, M8, M10, MB4, MB3     N-well ring
-=================  ======================================  ================
+========  ==================================================  ===========
+Row       Devices, left to right                              Region
+========  ==================================================  ===========
+pair      MT, dummy, M1 M1, M2 M2, M2 M2, M1 M1, dummy, MT    P+ ring
+latch n   dummy, M3, M4, dummy, M4, M3, dummy                 P+ ring
+nor n     MJA, MR2, MR1, MQ1, MQ2, MIA                        P+ ring
+latch p   dummy, M5, M6, dummy, M6, M5, dummy                 N-well ring
+nor p     MJB, MR3, MR4, M7, ME1, M8, M9, MF1, M10, MQ4,      N-well ring
+          MQ3, MIB
+========  ==================================================  ===========
 
-The input pair is a cross-quad. Each of M1 and M2 has the four fingers that
-the sheet gives, two in each row, and the second row is the first one
-mirrored, so the two devices share one centroid. In each row the two
-fingers of a device share their drain pad and the two devices meet on a
-shared tail pad, so FP and FN each have one drain pad a row and see the same
-junction. A single ABBA row of all eight fingers with its two dummies would
-be 15.12 um wide at the 1.38 um finger pitch of a 1 um gate, more than the
-12.66 um inside the rings, so the pair takes two rows.
+The input pair is one ABBA row of all eight fingers on one Activ. Each
+device's fingers stand in two pairs at the same distance from the centre,
+the two devices meet on shared TAIL pads, and FP and FN each have two drain
+pads between TAIL pads. The tail's fingers stand outside the pair's
+dummies, one at each end, or one at the left end when the sheet gives MT
+one finger.
 
-The sheet gives the cross-coupled pairs M3 and M4, and M5 and M6, two
-fingers each, so they are cross-quads too, one finger of each device in
-each row. M5 and M6 share their VDD pad in each row. M3 and M4 share no net,
-so their fingers stand on their own Activ, mirrored about the cell's centre
-line. With an odd finger count the generator would draw such a pair in one
-mirrored row, which is not common-centroid.
+The latch nMOS is one ABBA row too, with M3 outside and M4 inside and a
+dummy in the middle as well as at the ends. M3 and M4 share no net, so
+each device's half stands on its own Activ, mirrored about the centre
+line. With one finger a half, OP's pads face the outer dummies, ON's the
+middle one and FP's face FN's. With two fingers a half, FP and FN take
+those places and OP and ON lie inside the halves. The latch pMOS follows
+the same plan, M5 and M6 sharing their VDD pad in each half, OP's pads
+facing the outer dummies and ON's the middle one. Each of the matched nets
+therefore sees like neighbours. The switches stand on one Activ in the
+order VDD, M7, OP, ME1, ON, M8, VDD, M9, FP, MF1, FN, M10, VDD, with all
+their gates on SAE. The NOR2 of the OP side stands right of them with its
+inverter outside it, and the ON side mirrors them on the left.
 
 Each dummy is one finger of its row's devices' size on its own Activ, with
-gate, source and drain on the bulk net, VSS or VDD. Signoff's LVS and the
-kit's KLayout LVS both drop such a device. In deep mode the kit's deck at
-first kept the dummies of the latch row, whose PCells touch nothing else,
-and dropped those of the pair, whose neighbours abut. The generator
-therefore copies each dummy's Activ into the top cell, and the deck then
-drops them all.
+gate, source and drain on the bulk net, VSS or VDD, which its row's supply
+track brings it. Signoff's LVS and the kit's KLayout LVS both drop such a
+device. In deep mode the kit's deck keeps the dummies of a row whose PCells
+touch nothing else and drops those whose neighbours abut, so the generator
+copies each dummy's Activ into the top cell, and the deck then drops them
+all.
 
-Every gate is contacted on a poly head below its row and every pad rises
-on Metal1 above it. Each net has one Metal2 track in each zone, and the
-tracks of a net join on a Metal3 column. The columns of the mirrored nets,
-FP and FN, OP and ON, INP and INN, DOUT and DOUTB, sit mirrored about the
-centre line, and the track order puts the two nets of a pair at like
-places with like neighbours. The supply tracks end on the rings. INP and
-INN run outermost, each between two VSS shield columns, and an extra VSS
-track closes the pair rows' gate tracks, so that neither SAE nor the latch
-outputs couple onto the bitlines.
+The pair's gates are contacted on poly heads above its row, and every other
+gate below its row. A Metal1 bar joins the contacts of neighbouring gates
+of one net. The pads rise on their PCell Metal1 to Metal2 tracks that run
+across the row over its Activ, spread over its height where it is tall
+enough, and the tracks and bars of a net join on Metal3 columns. SAE runs
+on the centre line. FP and FN take the next columns, then OP over its
+gates in both latch rows, then ON, then FP and FN again, at one spacing on
+each side, so that OP and ON each see FP or FN on one side and the other
+latch output on the other. The inverters' gates have a column of their
+own, and the gates of the NOR2 devices set the columns of OPB, ONB, DOUT
+and DOUTB. The generator lengthens the tracks, gate-zone pieces and columns
+of each mirrored pair of nets to each other's mirror image where that
+clears the other nets, so that they carry like wiring. INP and INN run only
+from the pair's gates up to the top edge, with INP's two outer bars joined
+above the pair, and SAE and the latch outputs stay below the pair's Activ.
 
-The cell fits the width of four shielded bit cell columns. The table's
-figures come from ``make layout`` and, for the area, from signoff's lvs
-check (``sense_amp.area_um2``).
+Two details keep the systematic offset small. The tracks of FP, OP, ON and
+FN over the switches lie above the switches' Activ, so that no column of a
+latch output reaches SAE's bar under the switches. With SAE's bar under the
+columns of OP but not of ON, the nominal offset at tt of the extracted cell
+moved by about 50 mV for each fF of that difference. Magic also reads
+Via1 and Via2 grown by 110 nm, so two vias of different nets at the kit's
+least space of 220 nm would merge into one cut and short their nets. The
+columns therefore stand at least 0.42 um apart, and the generator stops
+when two vias of different nets stand nearer than 415 nm in a row or a
+column.
 
-=======================  =======================
-Figure                   Value
-=======================  =======================
-cell                     14.88 x 54.51 um
-area                     811.11 um2
-widest row, pair rows    9.60 um
-spare beside it          3.06 um
-=======================  =======================
+The table's figures come from ``make layout`` and, for the area, from
+signoff's lvs check (``sense_amp.area_um2``).
+
+======================================  ==================
+Figure                                  Value
+======================================  ==================
+cell, the sheet's sizes                 14.88 x 21.62 um
+area                                    321.71 um2
+widest rows, nor n and nor p            9.69 um
+spare beside them                       3.37 um
+cell, the envelope's largest sizes      14.88 x 24.89 um
+cell, the envelope's least sizes        14.88 x 17.12 um
+======================================  ==================
 
 Ports
 ~~~~~
@@ -828,12 +867,15 @@ which the kit's KLayout LVS reads.
 =============  ========  =================================================
 Port or net    Layer     Place
 =============  ========  =================================================
-INP, INN       Metal3    columns 2.46 um left and right of the centre,
-                         from the top edge down to the pair
-SAE            Metal3    column beside the latch outputs, joining the tail
-                         and the reset devices
-DOUT, DOUTB    Metal3    columns out to the bottom edge
-OP, ON         Metal3    columns from the SR latch down to the reset row
+INP, INN       Metal3    columns 0.42 um left and right of the centre,
+                         from the pair's gates up to the top edge
+SAE            Metal3    column on the centre line, from the tail's gates
+                         down to the switches
+OP, ON         Metal3    columns 1.11 um (OP) and 1.80 um (ON) each side
+                         of the centre, labelled on the left one, from the
+                         latch nMOS down to the switches
+DOUT, DOUTB    Metal3    columns 3.42 um right and left of the centre,
+                         over the NOR2 gates and out to the bottom edge
 VSS            Metal1    P+ substrate-tie ring
 VDD            Metal1    N-well tie ring
 =============  ========  =================================================
@@ -851,39 +893,83 @@ The table gives the checks of the drawn cell and the runs that made them.
      - Run
      - Result
    * - DRC, LVS, PEX
-     - ``signoff run signoff/read_path.toml --only drc,lvs,pex``
+     - ``signoff run signoff/read_path.toml --only drc,lvs,pex -j 2``
      - pass on all six cells
    * - kit KLayout LVS
      - ``make kit-lvs``
      - Comparison mode PASS, 0 errors
    * - guard rings
      - ``make guard-ring``
-     - both rings closed, with 232 and 176 contacts, holding 16 of 16 nMOS
-       and 12 of 12 pMOS islands
+     - both rings closed, with 130 and 102 contacts, holding 15 of 15 nMOS
+       and 10 of 10 pMOS islands
+   * - generator
+     - ``tclsh tests/sense_amp_layout.test``
+     - 29 of 29 cases pass: the sheet's sizes, the envelope's corners and
+       unequal switch and gate widths in both orders draw within 14.88 x
+       25 um, and a case just past each limit stops with its message
+
+Six sizings at the envelope's corners were also written with their
+schematics into a copy of the worktree by hand. There ``signoff run
+signoff/read_path.toml --only drc,lvs -j 2`` passed on each, and ``make
+kit-lvs`` and ``make guard-ring`` passed on three of them, the largest,
+the mixed and the 4 x 5 um latch sizes of the table below. These runs are
+not part of ``make test``.
 
 Magic's extraction, ``signoff extract signoff/read_path.toml sense_amp``,
-gives 118.59 fF of wiring capacitance in all. The table sums the wiring
+gives 73.03 fF of wiring capacitance in all. The table sums the wiring
 capacitors on each signal net of that netlist.
 
 =============  ===========
 Net            Wiring (fF)
 =============  ===========
-INP            9.24
-INN            9.43
-FP             20.26
-FN             20.17
-OP             29.74
-ON             29.84
-SAE            35.46
-DOUT           11.27
-DOUTB          11.40
+INP            2.36
+INN            1.99
+FP             15.60
+FN             15.57
+OP             16.12
+ON             16.48
+OPB            5.84
+ONB            5.74
+SAE            9.20
+TAIL           5.47
+DOUT           7.28
+DOUTB          8.31
 =============  ===========
 
-The wiring on each input adds to the bitline's load, mostly towards the
-VSS shields. The same extraction of an earlier drawing without the
-shields, with the latch pairs in one finger, gave each input about 2.2 fF to
-SAE and about 2.2 fF to its latch output. Now each carries less than
-0.01 fF to either.
+Each input carries less than 0.02 fF to SAE, OP or ON, and OP and ON each
+carry less than 0.15 fF to SAE. The first layout, 14.88 x 54.51 um, had
+35.46 fF on SAE, 29.7 to 29.8 fF on OP and ON, 20.2 to 20.3 fF on FP and
+FN and 9.2 to 9.4 fF on the inputs.
+
+The offset bench is very sensitive to unlike wiring on the matched nets.
+On the extracted cell at tt with the nominal models, 0.5 fF more on ON
+than on OP moved the offset by about 8.5 mV, and 0.5 fF more on FN than on
+FP by about 4.5 mV. The table gives the offset of the bench's bisection
+with the nominal models at tt, from ``benches/offset.sp`` run by hand with
+``mos_tt`` in place of ``mos_tt_mismatch`` on the schematic and on
+the extracted cell. The corners are those of the envelope above, each
+written and extracted in the copy of the worktree.
+
+=====================  ===============  ===============
+Sizing                 Schematic (mV)   Extracted (mV)
+=====================  ===============  ===============
+the sheet's            -0.53            +0.66
+largest                -1.16            -4.09
+least                  -0.16            +2.09
+mixed widths           -0.03            -1.09
+latch nMOS 4 x 2 um    -0.66            +8.16
+all tallest            -0.47            +0.91
+latch nMOS 4 x 5 um    -0.34            -8.28
+=====================  ===============  ===============
+
+The wiring adds about 1.2 mV at the sheet's sizes, and up to 8.8 mV with
+four latch nMOS fingers a device. In the 4 x 5 um case the tail's SAE bars
+lie over the latch's outer FP pads, which accounts for part of it, and
+several smaller unlike couplings add up to the rest. Rerun the offset on
+the extracted cell when the sheet's sizes change. ``signoff sim signoff/read_path.toml offset --samples
+30 -j 2`` on the extracted cell gave a sigma of 6.86 to 8.00 mV and a mean
+of +1.68 to +2.32 mV over the five corners. On the schematic the same run
+with ``--schematic`` gave 6.26 to 8.56 mV and -0.18 to +0.22 mV.
 
 .. image:: sense_amp.png
    :width: 300
