@@ -19,7 +19,7 @@ namespace eval sa_front {
     # Sizings: tag, words, and rows changed from the sheet, each row as
     # finger width and length in um and the finger count
     variable sizings {
-        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset and equalisers 2/0.5" {}
+        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset 2/0.5 and 2/0.25, equalisers 2/0.5" {}
         tail_1.2 "tail switch 1.2/0.13" {MT {1.2 0.13 1}}
         tail_1.6 "tail switch 1.6/0.13" {MT {1.6 0.13 1}}
         tail_2.4 "tail switch 2.4/0.13" {MT {2.4 0.13 1}}
@@ -33,6 +33,7 @@ namespace eval sa_front {
         reset_1_l0.13 "reset and equalisers 1/0.13" {M7 {1 0.13 1} M9 {1 0.13 1} ME {1 0.13 1} MF {1 0.13 1}}
         reset_2_l0.13 "reset and equalisers 2/0.13" {M7 {2 0.13 1} M9 {2 0.13 1} ME {2 0.13 1} MF {2 0.13 1}}
         reset_2_l0.35 "reset and equalisers 2/0.35" {M7 {2 0.35 1} M9 {2 0.35 1} ME {2 0.35 1} MF {2 0.35 1}}
+        reset_2_l0.5 "reset and equalisers 2/0.5" {M7 {2 0.5 1} M9 {2 0.5 1} ME {2 0.5 1} MF {2 0.5 1}}
         reset_1.5 "reset and equalisers 1.5/0.35" {M7 {1.5 0.35 1} M9 {1.5 0.35 1} ME {1.5 0.35 1} MF {1.5 0.35 1}}
         output_small "inverters 0.3 and 0.6 um" {MIN {0.3 0.13 1} MIP {0.6 0.13 1}}
     }

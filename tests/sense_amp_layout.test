@@ -15,7 +15,7 @@ if {![info exists env(KLAYOUT_PATH)]} {
 # Rows at the envelope's largest sizes: fingers, finger width and length in um
 set largest {
     MT {nmos 2 1.5 0.13} M1 {nmos 4 3.5 0.35} M3 {nmos 4 5.0 0.5} M5 {pmos 2 3.0 0.25}
-    M7 {pmos 1 2.0 0.13} M9 {pmos 1 2.0 0.13} ME {pmos 1 2.0 0.13} MF {pmos 1 2.0 0.13}
+    M7 {pmos 1 2.0 0.5} M9 {pmos 1 2.0 0.5} ME {pmos 1 2.0 0.5} MF {pmos 1 2.0 0.5}
     MIN {nmos 1 2.5 0.13} MIP {pmos 1 2.5 0.13} MQN {nmos 1 2.5 0.13} MQP {pmos 1 2.5 0.13}
 }
 
@@ -150,7 +150,8 @@ set past {
     tail_narrow MT {nmos 1 0.99 0.13} {row MT is 0.99 um wide in all; the floorplan takes 1 to 3 um}
     switch_wide ME {pmos 1 2.01 0.13} {row ME has 2.01 um fingers; the floorplan takes 0.5 to 2 um}
     switch_narrow M9 {pmos 1 0.49 0.13} {row M9 has 0.49 um fingers; the floorplan takes 0.5 to 2 um}
-    switch_long M7 {pmos 1 1.0 0.14} {row M7 has L = 0.14 um; the floorplan takes 0.13 um}
+    switch_long M7 {pmos 1 1.0 0.51} {row M7 has L = 0.51 um; the floorplan takes 0.13 to 0.5 um}
+    switch_short MF {pmos 1 1.0 0.12} {row MF has L = 0.12 um; the floorplan takes 0.13 to 0.5 um}
     gate_wide MQP {pmos 1 2.51 0.13} {row MQP has 2.51 um fingers; the floorplan takes 0.5 to 2.5 um}
     gate_narrow MIN {nmos 1 0.49 0.13} {row MIN has 0.49 um fingers; the floorplan takes 0.5 to 2.5 um}
     gate_fingers MQN {nmos 2 1.0 0.13} {row MQN has 2 fingers; the floorplan takes 1}
