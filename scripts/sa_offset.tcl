@@ -141,7 +141,8 @@ proc sa_offset::figure {result name} {
 }
 
 # Return the second method's sigma: a 40-run Monte Carlo of the pair alone,
-# at the sheet's width, length and current, with the sheet's latch terms
+# at the sheet's width, length and current, with the sheet's latch and
+# rest terms
 proc sa_offset::second_method {root result} {
     variable seeds
     lassign [corners::get tt] process vdd temp
@@ -152,7 +153,8 @@ proc sa_offset::second_method {root result} {
                                 [llength $seeds] [list $case]] 0]
     set latch_n [figure $result offset_latch_n]
     set latch_p [figure $result offset_latch_p]
-    return [list [expr {sqrt($pair_sigma ** 2 + $latch_n ** 2 + $latch_p ** 2)}] $pair_sigma]
+    set rest [figure $result offset_rest]
+    return [list [expr {sqrt($pair_sigma ** 2 + $latch_n ** 2 + $latch_p ** 2 + $rest ** 2)}] $pair_sigma]
 }
 
 # Return {passed error} of a prediction against the bench's sigma and a relative limit
