@@ -19,7 +19,7 @@ namespace eval sa_front {
     # Sizings: tag, words, and rows changed from the sheet, each row as
     # finger width and length in um and the finger count
     variable sizings {
-        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset 2/0.5 and 2/0.25, equalisers 2/0.5" {}
+        sheet "the sheet: tail 2/0.13, pair 4 x 3/0.25, latch n 2 x 5/0.35, latch p 2 x 2/0.25, reset 2/0.35 and 2/0.25, equalisers 2/0.35 and 2/0.5" {}
         tail_1.2 "tail switch 1.2/0.13" {MT {1.2 0.13 1}}
         tail_1.6 "tail switch 1.6/0.13" {MT {1.6 0.13 1}}
         tail_2.4 "tail switch 2.4/0.13" {MT {2.4 0.13 1}}

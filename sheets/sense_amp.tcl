@@ -14,13 +14,14 @@ device M1D nmos 10u 0.4832 0.25u -fingers 4
 device M3 nmos 240u 17.72 0.35u -vsb 0.36 -fingers 2
 device M5 pmos 240u 92.25 0.25u -fingers 2
 
-# Reset switches of OP and ON, and of FP and FN, which must restore FP
-# and FN within 1 ns of SAE low at ss_hot
-device M7 pmos 50u 70.5 0.5u
+# Reset switches of OP and ON, and of FP and FN, which must restore them
+# within 1 ns of SAE low at ss_hot
+device M7 pmos 50u 51.6 0.35u
 device M9 pmos 50u 38.5 0.25u
 
-# Equalisers of OP with ON, and of FP with FN
-device ME pmos 50u 70.5 0.5u
+# Equalisers of OP with ON, and of FP with FN. ME must leave OP and ON
+# less than 1 mV apart after 1 ns of SAE low at ss_hot.
+device ME pmos 50u 51.6 0.35u
 device MF pmos 50u 70.5 0.5u
 
 # Inverters on OP and ON
