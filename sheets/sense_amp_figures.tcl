@@ -23,10 +23,10 @@ figure latch_gain V/V {abs([dev M5 VT]) / [dev M1 VEFF]}
 # the time at which they act, so these two are measured: one group's
 # mismatch at a time at tt, 16 seeds, in the front study's sizing "sheet"
 # (tclsh scripts/sa_front.tcl sheet). latch_p_gain is dVGS of M5 over the
-# pMOS latch's share of 0.260 mV, offset_rest the share of the switches,
+# pMOS latch's share of 0.393 mV, offset_rest the share of the switches,
 # tail and gates.
-figure latch_p_gain V/V {15.96}
-figure offset_rest mV {0.00039}
+figure latch_p_gain V/V {10.57}
+figure offset_rest mV {0.00054}
 
 # Input-referred offset, 1 sigma: the pair, each latch pair through its
 # gain, and the rest
