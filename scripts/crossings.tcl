@@ -47,6 +47,18 @@ proc sense_amp_offsets {root netlist label} {
     }
 }
 
+# Run the sense amplifier's resolution and reset benches at the crossings
+proc sense_amp_timing {root netlist label} {
+    puts [format "crossings: %-28s %-10s %12s %12s" "sense_amp $label" corner "to DOUT ps" "reset mV"]
+    foreach corner {ss_cold ff_hot_low sf_hot} {
+        set folder [file join $root build crossings sense_amp_$label $corner]
+        set resolve [spice::run $folder resolve [sa_offset::bench_deck $root sa_resolve $netlist $corner]]
+        set reset [spice::run $folder reset [sa_offset::bench_deck $root sa_reset $netlist $corner]]
+        puts [format "crossings: %-28s %-10s %12.1f %12.2f" "sense_amp $label" $corner \
+                  [figures::log_figure $resolve sae_to_dout_ps] [figures::log_figure $reset reset_mv]]
+    }
+}
+
 if {"sense_amp" in $parts} {
     if {$schematic} {
         set netlist [file join $root cells sense_amp.spice]
@@ -59,7 +71,7 @@ if {"sense_amp" in $parts} {
         puts stderr "crossings: $netlist not found; run make netlist first, or give --schematic"
         exit 1
     }
-    if {[catch {sense_amp_offsets $root $netlist $label} message]} {
+    if {[catch {sense_amp_timing $root $netlist $label; sense_amp_offsets $root $netlist $label} message]} {
         puts stderr "crossings: sense_amp: $message"
         exit 1
     }

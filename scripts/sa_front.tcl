@@ -132,14 +132,6 @@ proc sa_front::group_netlist {netlist group} {
     return $path
 }
 
-# Return the deck of a signoff bench of the cell on a netlist at a corner
-proc sa_front::bench_deck {root bench netlist corner} {
-    lassign [corners::get $corner] process vdd temp
-    return [join [list "* sense_amp $bench at $corner" ".lib cornerMOSlv.lib mos_$process" ".temp $temp" \
-                      ".param vdd=$vdd" ".include [file normalize $netlist]" \
-                      [spice::bench_body [file join $root benches $bench.sp]] ".end"] \n]
-}
-
 # Return {sigma mean} in mV of offsets in V
 proc sa_front::statistics {samples} {
     set mean [expr {[tcl::mathop::+ {*}$samples] / double([llength $samples])}]
@@ -213,9 +205,9 @@ proc sa_front::run_benches {root tag netlist} {
             lappend labels [list group $group]
         }
     }
-    lappend runs [list [file join $folder resolve] resolve [bench_deck $root sa_resolve $netlist ss_hot] ""]
+    lappend runs [list [file join $folder resolve] resolve [sa_offset::bench_deck $root sa_resolve $netlist ss_hot] ""]
     lappend labels resolve
-    lappend runs [list [file join $folder input_cap] input_cap [bench_deck $root sa_input_cap $netlist tt] ""]
+    lappend runs [list [file join $folder input_cap] input_cap [sa_offset::bench_deck $root sa_input_cap $netlist tt] ""]
     lappend labels input_cap
 
     # Run them and sort the figures

@@ -25,6 +25,14 @@ proc sa_offset::deck {root corner netlist} {
     return [join $lines \n]
 }
 
+# Return the deck of another signoff bench of the cell on a netlist at a corner
+proc sa_offset::bench_deck {root bench netlist corner} {
+    lassign [corners::get $corner] process vdd temp
+    return [join [list "* sense_amp $bench at $corner" ".lib cornerMOSlv.lib mos_$process" ".temp $temp" \
+                      ".param vdd=$vdd" ".include [file normalize $netlist]" \
+                      [spice::bench_body [file join $root benches $bench.sp]] ".end"] \n]
+}
+
 # Return the offset in V of one bench log, failing on a missing or bad figure
 proc sa_offset::read_offset {log} {
     if {[catch {figures::log_figure $log offset_mv} value]} {
