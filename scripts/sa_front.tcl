@@ -40,6 +40,10 @@ namespace eval sa_front {
 
     # Sizing that the sheet draws
     variable chosen sheet
+
+    # Reset row: OP, ON, FP and FN within this of VDD after the SAE-low
+    # time at ss_hot, where the pMOS switches are weakest
+    variable reset_limit 10
 }
 
 # Return the params of the sheet at tt with some rows reshaped
@@ -241,6 +245,26 @@ proc sa_front::run_benches {root tag netlist} {
     return $figures
 }
 
+# Return the reset bench's figure in mV of a netlist at ss_hot
+proc sa_front::reset_figure {root tag netlist} {
+    set log [icsize::ngspice [file join $root build sa_front $tag reset] reset \
+                 [sa_offset::bench_deck $root sa_reset $netlist ss_hot]]
+    return [figures::log_figure $log reset_mv]
+}
+
+# Tell whether a sizing meets the reset row
+proc sa_front::resets {figures} {
+    variable reset_limit
+    if {![dict exists $figures reset_mv]} {
+        error "sa_front: a sizing has no reset figure"
+    }
+    set value [dict get $figures reset_mv]
+    if {![string is double -strict $value]} {
+        error "sa_front: reset figure '$value' is not a number"
+    }
+    return [expr {$value <= $reset_limit}]
+}
+
 # Return the pair's summed W L in um2 from a netlist
 proc sa_front::pair_area {netlist} {
     set channel [open $netlist]
@@ -280,7 +304,8 @@ proc sa_front::picture {root data chosen output} {
         "set ylabel 'offset sigma, worse of tt and fs_hot (mV)'" \
         "set grid" \
         "set key top right" \
-        "plot '$data' using 2:3 with points pointtype 7 title 'sizings', \\" \
+        "plot '$data' using 2:(\$5 > 0 ? \$3 : 1/0) with points pointtype 7 title 'sizings that reset in 1 ns', \\" \
+        "     '$data' using 2:(\$5 > 0 ? 1/0 : \$3) with points pointtype 2 title 'sizings that do not', \\" \
         "     '$data' using 2:(\$4 > 0 ? \$3 : 1/0) with points pointtype 6 pointsize 2.5 title 'front', \\" \
         "     '$data' using 2:(stringcolumn(1) eq '$chosen' ? \$3 : 1/0) with points pointtype 5 pointsize 2 title 'chosen: $chosen', \\" \
         "     7 with lines dashtype 2 title 'design target 7 mV'"] \n]
@@ -296,9 +321,9 @@ proc sa_front::run {root arguments} {
     if {[llength $arguments] > 1} {
         error "usage: tclsh scripts/sa_front.tcl ?TAG?
   Runs the offset bench with 32 seeds at tt and fs_hot, one group at a
-  time with 16 seeds at tt, the resolution bench at ss_hot and the input
-  capacitance bench at tt on each sizing of the study, or on one, and
-  draws doc/sa_front.png."
+  time with 16 seeds at tt, the resolution and reset benches at ss_hot and
+  the input capacitance bench at tt on each sizing of the study, or on
+  one, and draws doc/sa_front.png."
     }
     set started [clock milliseconds]
     set results [dict create]
@@ -311,12 +336,17 @@ proc sa_front::run {root arguments} {
         set netlist [netlist $root $tag $changes]
         set figures [measure $root $tag $netlist]
         dict set figures area [pair_area $netlist]
+        dict set figures reset_mv [reset_figure $root $tag $netlist]
         dict set results $tag $figures
         set worst [expr {max([dict get $figures sigma_tt], [dict get $figures sigma_fs_hot])}]
-        dict set points $tag [list [dict get $figures sae_to_dout_ps] $worst]
-        puts [format "sa_front:   %.0f ps to DOUT, sigma %.2f mV at tt and %.2f mV at fs_hot, %.1f s" \
+
+        # Only a sizing that resets in time may stand on the front
+        if {[resets $figures]} {
+            dict set points $tag [list [dict get $figures sae_to_dout_ps] $worst]
+        }
+        puts [format "sa_front:   %.0f ps to DOUT, sigma %.2f mV at tt and %.2f mV at fs_hot, reset %.1f mV at ss_hot, %.1f s" \
                   [dict get $figures sae_to_dout_ps] [dict get $figures sigma_tt] [dict get $figures sigma_fs_hot] \
-                  [dict get $figures seconds]]
+                  [dict get $figures reset_mv] [dict get $figures seconds]]
     }
     if {![dict size $results]} {
         error "sa_front: no sizing [lindex $arguments 0]"
@@ -325,19 +355,21 @@ proc sa_front::run {root arguments} {
     # Print the table and mark the front
     set data [file join $root build sa_front front.dat]
     set channel [open $data w]
-    puts [format "sa_front: %-12s %5s %7s %7s %7s %7s %7s %6s %6s %6s %6s %6s %s" tag um2 "tt" "mean" "fs_hot" \
-              "mean" "DOUT" "Cin" pair "n" "p" rest front]
+    puts [format "sa_front: %-14s %5s %7s %7s %7s %7s %7s %6s %6s %6s %6s %6s %6s %s" tag um2 "tt" "mean" "fs_hot" \
+              "mean" "DOUT" "Cin" reset pair "n" "p" rest front]
     dict for {tag figures} $results {
-        set front [on_front $points $tag]
-        puts $channel [format "%s %.1f %.3f %d" $tag {*}[dict get $points $tag] $front]
-        puts [format "sa_front: %-12s %5.2f %7.2f %+7.2f %7.2f %+7.2f %7.0f %6.1f %6.2f %6.2f %6.2f %6.2f %s" $tag \
+        set worst [expr {max([dict get $figures sigma_tt], [dict get $figures sigma_fs_hot])}]
+        set front [expr {[dict exists $points $tag] ? [on_front $points $tag] : 0}]
+        puts $channel [format "%s %.1f %.3f %d %d" $tag [dict get $figures sae_to_dout_ps] $worst $front [resets $figures]]
+        puts [format "sa_front: %-14s %5.2f %7.2f %+7.2f %7.2f %+7.2f %7.0f %6.1f %6.1f %6.2f %6.2f %6.2f %6.2f %s" $tag \
                   [dict get $figures area] [dict get $figures sigma_tt] [dict get $figures mean_tt] \
                   [dict get $figures sigma_fs_hot] [dict get $figures mean_fs_hot] [dict get $figures sae_to_dout_ps] \
-                  [dict get $figures input_cap_ff] [dict get $figures share_pair] [dict get $figures share_latch_n] \
+                  [dict get $figures input_cap_ff] [dict get $figures reset_mv] \
+                  [dict get $figures share_pair] [dict get $figures share_latch_n] \
                   [dict get $figures share_latch_p] [dict get $figures share_rest] [expr {$front ? "yes" : ""}]]
     }
     close $channel
-    puts "sa_front: sigma of 32 seeds (201 to 232) in mV, shares of 16 seeds (201 to 216) at tt, SAE to DOUT at ss_hot in ps, Cin at tt in fF"
+    puts "sa_front: sigma of 32 seeds (201 to 232) in mV, shares of 16 seeds (201 to 216) at tt, SAE to DOUT at ss_hot in ps, Cin at tt in fF, reset at ss_hot in mV; the front holds only sizings that reset within $reset_limit mV"
     if {![llength $arguments]} {
         if {![dict exists $results $chosen]} {
             error "sa_front: the chosen sizing '$chosen' is not in the study"

@@ -10,6 +10,11 @@ file mkdir $folder
 set deck [file join $root tests cases read_run_empty.sp]
 set marked [file join $root tests cases sense_amp_marked.spice]
 
+# First latch line of the committed amplifier, which the default takes
+set channel [open [file join $root cells sense_amp.spice]]
+regexp -line {^XM3\S* OP ON FP VSS .*$} [read $channel] committed_latch
+close $channel
+
 # Run the runner and return its exit status and output
 proc run_script {args} {
     global script
@@ -33,7 +38,8 @@ test read_run-1 {--sense-amp puts the named netlist in the cells} -body {
     set channel [open [file join $folder marked cells.spice]]
     set cells [read $channel]
     close $channel
-    list $status [regexp {case_figure = 1} $output] [regexp {w=0\.77u} $cells] [regexp {w=12\.00u l=0\.5u ng=4} $cells]
+    list $status [regexp {case_figure = 1} $output] [regexp {w=0\.77u} $cells] \
+        [expr {[string first $committed_latch $cells] >= 0}]
 } -result {0 1 1 0}
 
 test read_run-2 {without the option the signed-off amplifier is taken} -body {
@@ -41,7 +47,7 @@ test read_run-2 {without the option the signed-off amplifier is taken} -body {
     set channel [open [file join $folder default cells.spice]]
     set cells [read $channel]
     close $channel
-    list $status [regexp {w=0\.77u} $cells] [regexp {XM3 OP ON FP VSS sg13_lv_nmos w=12\.00u l=0\.5u ng=4} $cells]
+    list $status [regexp {w=0\.77u} $cells] [expr {[string first $committed_latch $cells] >= 0}]
 } -result {0 0 1}
 
 test read_run-3 {a missing netlist fails} -body {

@@ -80,6 +80,11 @@ test sa_front-8 {a group share passes with a quarter of its samples distinct and
         [catch {sa_front::share {0.001}} one] $one
 } -result {0.354 1 {sa_front: only 2 of 9 offset samples of a group differ; the seeds did not reach the mismatch models} 1 {sa_front: 1 offset samples in a group, need two or more}}
 
+test sa_front-9 {a sizing resets at 10 mV and not at 10.01 mV; a missing or garbled figure fails} -body {
+    list [sa_front::resets {reset_mv 10}] [sa_front::resets {reset_mv 10.01}] \
+        [catch {sa_front::resets {sigma_tt 3}} a] $a [catch {sa_front::resets {reset_mv x}} b] $b
+} -result {1 0 1 {sa_front: a sizing has no reset figure} 1 {sa_front: reset figure 'x' is not a number}}
+
 test batch-1 {the batch runner returns logs in the order of its jobs} -body {
     set deck "* echo\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"value = %s\"\n.endc\n.end"
     set jobs {}
