@@ -318,6 +318,7 @@ proc sa_front::picture {root data chosen output} {
 proc sa_front::run {root arguments} {
     variable sizings
     variable chosen
+    variable reset_limit
     if {[llength $arguments] > 1} {
         error "usage: tclsh scripts/sa_front.tcl ?TAG?
   Runs the offset bench with 32 seeds at tt and fs_hot, one group at a
