@@ -298,7 +298,7 @@ proc sa_front::picture {root data chosen output} {
     set script [file join [file dirname $data] front.gnuplot]
     set channel [open $script w]
     puts $channel [join [list \
-        "set terminal pngcairo size 800,560" \
+        "set terminal pngcairo size 800,560 noenhanced" \
         "set output '$output'" \
         "set xlabel 'SAE to DOUT at ss_hot, 60 mV (ps)'" \
         "set ylabel 'offset sigma, worse of tt and fs_hot (mV)'" \
