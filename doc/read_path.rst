@@ -147,8 +147,8 @@ Read bench
 
 ``benches/read.sp`` runs nine reads on ``read_path`` with a 7 ns clock,
 high for 5 ns. The high phase is that long because SAE stays up only while
-CLK is high, and the sense amplifier takes 2.66 ns from SAE to DOUT at
-ss_hot, so that DOUT settles 4.34 ns after CLK rises there. With the first pass's 2 ns clock, high for 1.2 ns, precharge reset
+CLK is high, and the first sense amplifier took 2.66 ns from SAE to DOUT
+at ss_hot, so that DOUT settled 4.34 ns after CLK rose there. With the first pass's 2 ns clock, high for 1.2 ns, precharge reset
 the amplifier 0.5 ns after SAE rose at tt, before it had decided, and DOUT
 never changed. The 2 ns low phase lets the control's latches settle at 5
 gates and precharge restore the bitlines at ss_hot. The specification
@@ -314,17 +314,15 @@ Misses
 Every miss below is listed in ``signoff/pending``.
 
 - Clock to DOUT misses 2.5 ns at tt (2.781 ns), ss_hot (4.341 ns),
-  sf_cold (2.919 ns) and fs_hot (3.251 ns), and meets it at ff_cold
-  (2.080 ns). At ss_hot CLK to SAE takes 1.68 ns, of which 0.62 ns are
-  the control's four gates to WLEN, and SAE to DOUT takes 2.66 ns, which
-  alone is over the limit. The sense amplifier's own guide finds the same
-  (Sense amplifier, Limits of the design). Its speed study (Sense
-  amplifier, Speed for the read path) made three attempts at a faster
-  amplifier with a pair of 6 um2 or less. The fastest in the read path,
-  a StrongARM with a 2/0.13 um tail, gives 2.539 ns at ss_hot and reads
-  12.76 mV 1 sigma at fs_hot against the 8 mV row. The read path cannot
-  meet row 4 at the slow corners with an amplifier that holds the offset
-  row.
+  sf_cold (2.919 ns) and fs_hot (3.251 ns) with the first amplifier's
+  schematic, and meets it at ff_cold (2.080 ns). At ss_hot CLK to SAE
+  takes 1.68 ns, of which 0.62 ns are the control's four gates to WLEN,
+  and the first amplifier takes 2.66 ns from SAE to DOUT. The amplifier
+  that replaces it takes 760 ps for 60 mV at ss_hot, extracted, and with
+  it in the read path clock to DOUT is 2.938 ns at ss_hot and meets 2.5
+  ns at the other corners, but the swing falls below 60 mV at four
+  corners (Sense amplifier, In the read path). Both wait for the read
+  path's timing to be redone.
 - ``kickback_mv`` is 65.1 to 230.2 mV against the 30 mV stretch row. It is
   the move of the high input within 150 ps of SAE, with the column's pMOS
   pass gate still on, so it includes the amplifier's charge into the
