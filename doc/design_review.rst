@@ -310,6 +310,78 @@ parts.
        drawn yet (``cell:read_path``), and its extraction will set the
        held-off count.
 
+Fourth review
+-------------
+
+The fourth review read the signed-off sense amplifier and the schematic
+read path, and ran the read bench with the extracted amplifier in place of
+its schematic. Its findings 14 to 16 concern the amplifier. Findings 17 to
+19 belong to the read path's timing and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - With the extracted first amplifier the read path's swing falls to
+       38.2 to 55.4 mV at sf_cold, below the 60 mV row. Each amplifier
+       and each dummy of ``start_delay`` carries 35.5 fF of SAE wiring,
+       and its input loads the bitline with 17.4 to 27.9 fF.
+     - breaks rows 2 and 4
+     - The new amplifier carries 10.9 fF of SAE wiring and loads its
+       input with 14.3 to 14.9 fF at the five corners, extracted. The
+       buffered wordline-enable tap and the recount of held-off cells
+       belong to the read path's timing and are not built yet.
+     - ``sa_input_cap`` in every signoff run. The read bench with the
+       extracted amplifier is in the sense amplifier guide, In the read
+       path. The read path's rows stay listed
+       (``read_path:spec:bl_swing_min``, ``target:swing_extracted_input``).
+   * - 15
+     - The extracted first amplifier does not finish its reset in the read
+       path's SAE-low time, so the last read moves the next one by up to
+       23.1 mV at sf_cold. The offset bench started every evaluation from
+       the operating point and could not see it.
+     - breaks rows 1 and 2
+     - The offset, resolution and reset benches decide once, hold SAE low
+       for 1 ns and then measure, and the offset bench takes the worse of
+       the thresholds after a decision of each sign. Equalisers join OP to
+       ON and FP to FN, and the switches are 2 um wide, with M7, M8 and
+       ME1 at 0.35 um and M9 and M10 at 0.25 um so that OP, ON, FP and FN
+       recover within 10 mV at ss_hot. On the first amplifier's schematic
+       the new bench gives a history of -255.9 mV at sf_cold, the range's
+       whole width. The new cell, extracted, gives 0.1 to 0.9 mV.
+     - The project row ``sa_reset`` (at most 10 mV), met at 0.4 to 3.9 mV
+       extracted. ``tests/sa_offset.test`` keeps the first amplifier's
+       schematic as the history case (``tests/cases/sense_amp_first.spice``).
+   * - 16
+     - The first amplifier takes 2.66 ns from SAE to DOUT at ss_hot in the
+       read bench and 5.07 ns for 60 mV extracted, so row 4 cannot be met.
+       Its three recorded attempts each changed one or two device groups.
+     - breaks row 4
+     - A front of the whole cell, ``tclsh scripts/sa_front.tcl``, replaces
+       the attempts. It showed that the reset switches at 0.13 um, not the
+       latch, held the offset up: their absolute 2 nm sigma on L makes
+       them release OP, ON, FP and FN unequally. With 2 um switches at 0.25
+       to 0.5 um the offset falls to about 3.8 mV on the schematic at 630
+       ps. The chosen cell reads 4.4 to 5.8 mV (1 sigma, worse threshold)
+       and 760 ps from SAE to DOUT at ss_hot, extracted, and the rows
+       ``sa:resolution`` and ``sa_sae_to_dout`` are met.
+     - Signoff's offset rows and the project row ``sa_sae_to_dout`` (at
+       most 1.1 ns), and the front in the sense amplifier guide.
+
+The first amplifier's own studies, the variants of one group at a time
+and the three attempts of ``scripts/sa_speed.tcl``, are replaced by the
+front and are no longer in the project. They found that no StrongARM or
+double-tail sizing met both 8 mV and 0.8 ns from SAE to DOUT on the
+schematic, the best StrongARM, a 2/0.13 um tail, giving 645 ps at 12.76 mV
+at fs_hot. All of them had reset switches 0.5 um wide or less and no
+equalisers, which the front shows to be what held the offset up.
+
 Checked and held
 ----------------
 
