@@ -79,8 +79,10 @@ t_chain - t_start              0 ps             left at zero, the read bench giv
 =============================  ===============  ==========================================
 
 The column figures and read currents are those of the bit cell guide. The
-sense-amplifier input is the figure of the sense amplifier guide, Figures on
-the schematic, at each corner. The periphery and the residual are estimates.
+sense-amplifier input is that of the first amplifier's schematic at each
+corner, from its ``sa_input_cap`` rows. The amplifier now drawn loads its
+input with 14.3 to 14.9 fF extracted (Sense amplifier, Figures by corner),
+and the budget is redone with the read path's timing. The periphery and the residual are estimates.
 The read path guide compares the budget with the read bench.
 
 Results
@@ -105,9 +107,8 @@ corner it runs from 129.2 to 152.1 mV, and at 11.24 fF from 115.9 to 136.2
 mV. The held-off count that brings C_RBL nearest to C_BL at tt is now 25.
 The replica keeps 27, whose C_RBL lies 0 to 10% above C_BL.
 
-The sense amplifier's extracted input is larger, 17.4 to 27.9 fF (Sense
-amplifier, Extracted figures), because the cell's input wiring adds 9.2
-fF to the gate. Run
+The first amplifier's extracted input was larger, 17.4 to 27.9 fF,
+because that cell's input wiring added 9.2 fF to the gate. Run
 
 ::
 
