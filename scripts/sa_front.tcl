@@ -170,18 +170,7 @@ proc sa_front::measure {root tag netlist} {
     }
     set key [string tolower [md5::md5 -hex "$text\n$seeds\n$group_seeds"]]
     set cache [file join $root build sa_front $tag figures_$key.txt]
-    if {[file readable $cache]} {
-        set channel [open $cache]
-        set figures [string trim [read $channel]]
-        close $channel
-        puts "sa_front:   kept from $cache"
-        return $figures
-    }
-    set figures [run_benches $root $tag $netlist]
-    set channel [open $cache w]
-    puts $channel $figures
-    close $channel
-    return $figures
+    return [sa_offset::kept $cache "sa_front:   $tag's figures" {run_benches $root $tag $netlist}]
 }
 
 # Run every bench of one sizing and return its figures

@@ -91,6 +91,24 @@ proc sa_offset::sigma_of {samples} {
     return [icsize::sigma $samples]
 }
 
+# Return the text kept in a cache file, or evaluate a script in the
+# caller and keep what it returns
+proc sa_offset::kept {cache label script} {
+    if {[file readable $cache]} {
+        set channel [open $cache]
+        set value [string trim [read $channel]]
+        close $channel
+        puts "$label kept from $cache"
+        return $value
+    }
+    set value [uplevel 1 $script]
+    file mkdir [file dirname $cache]
+    set channel [open $cache w]
+    puts $channel $value
+    close $channel
+    return $value
+}
+
 # Return the offsets in V of one netlist at a corner, one a seed
 # The samples are kept in build/sa_offset and used again while the deck
 # and the seeds are unchanged.
@@ -98,31 +116,21 @@ proc sa_offset::samples {root corner netlist seeds label} {
     set text [deck $root $corner $netlist]
     set key [string tolower [md5::md5 -hex "$text\n$seeds"]]
     set folder [file join $root build sa_offset $label $corner]
-    set cache [file join $folder samples_$key.txt]
-    if {[file readable $cache]} {
-        set channel [open $cache]
-        set samples [string trim [read $channel]]
-        close $channel
-        puts "sa_offset: $label at $corner, [llength $seeds] samples kept from $cache"
-        return $samples
-    }
+    return [kept [file join $folder samples_$key.txt] "sa_offset: $label at $corner, [llength $seeds] samples" {
 
-    # Run each seed in its own folder
-    set started [clock milliseconds]
-    set samples {}
-    foreach seed $seeds {
-        set log [icsize::ngspice [file join $folder seed$seed] offset $text $seed]
-        lappend samples [read_offset $log]
-        if {[llength $samples] % 10 == 0} {
-            puts [format "sa_offset: %s at %s, %d of %d samples, %.1f s" $label $corner [llength $samples] \
-                      [llength $seeds] [expr {([clock milliseconds] - $started) / 1000.0}]]
+        # Run each seed in its own folder
+        set started [clock milliseconds]
+        set samples {}
+        foreach seed $seeds {
+            set log [icsize::ngspice [file join $folder seed$seed] offset $text $seed]
+            lappend samples [read_offset $log]
+            if {[llength $samples] % 10 == 0} {
+                puts [format "sa_offset: %s at %s, %d of %d samples, %.1f s" $label $corner [llength $samples] \
+                          [llength $seeds] [expr {([clock milliseconds] - $started) / 1000.0}]]
+            }
         }
-    }
-    file mkdir $folder
-    set channel [open $cache w]
-    puts $channel $samples
-    close $channel
-    return $samples
+        set samples
+    }]
 }
 
 # Return {sigma mean} in V of the offset bench's Monte Carlo on a netlist
