@@ -1,8 +1,5 @@
 * First signed-off sense amplifier, the history case
-* The schematic of the first signed-off StrongARM amplifier, kept as the case
-* whose reset does not finish in the read path's SAE-low time. It was copied
-* from cells/sense_amp.spice at commit dd0493f3c2529144e3ed761f2e7d46d8863f08fb,
-* where cells/sense_amp.py wrote it from the sheet, and is not written again.
+* Copied from cells/sense_amp.spice at commit dd0493f, as cells/sense_amp.py generated it there
 
 * INP and INN drive the pair M1 and M2, whose drains are FP and FN.
 * OP and ON are the latch outputs, reset high while SAE is low. OP

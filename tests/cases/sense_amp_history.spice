@@ -1,10 +1,10 @@
 * Stand-in comparator with a history
 
+.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
 * The deck sets threshold_after_high and threshold_after_low in V, the
 * input difference at which the stand-in turns after a previous decision
 * of each sign. It starts holding a low decision. B-sources only, so it
 * needs no models.
-.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
 
 * Evaluate while SAE is high
 Benable enable VSS v=min(max(v(SAE, VSS) / v(VDD, VSS), 0), 1)

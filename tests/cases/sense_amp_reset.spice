@@ -1,10 +1,10 @@
 * Stand-in amplifier with a set reset level
 
+.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
 * The deck sets inp_op, inp_on, inp_fp and inp_fn, and the same with inn,
 * in V below VDD: the levels at which OP, ON, FP and FN rest while SAE is
 * low after a read of INP high and of INN high. It sets threshold in V,
 * the input difference at which the stand-in turns. B-sources only.
-.subckt sense_amp INP INN SAE DOUT DOUTB VDD VSS
 
 * Evaluate while SAE is high
 Benable enable VSS v=min(max(v(SAE, VSS) / v(VDD, VSS), 0), 1)
