@@ -6,10 +6,11 @@ figure VDD V {1.08}
 # Estimate the loads
 # C_BL is 18.8 fF of the extracted column, 7 to 14 fF of the amplifier's
 # input and 3 fF of precharge and multiplexer. C_WL is 18 fF of wiring and
-# 32 access gates of 0.15/0.5 um. C_SAE is four amplifier tails and wiring.
+# 32 access gates of 0.15/0.5 um. C_SAE is four amplifiers' SAE inputs,
+# 56 fF each extracted at ss_hot, with their switch gates and wiring.
 figure C_BL fF {32e-15}
 figure C_WL fF {37e-15}
-figure C_SAE fF {20e-15}
+figure C_SAE fF {225e-15}
 
 # Size every switch and gate at full gate drive
 # A pMOS at IC 58 and an nMOS at IC 60 need a VGS of about 1.07 V at
@@ -43,8 +44,8 @@ device MDETP pmos 200u 58 0.13u
 device MDETN nmos 20u 85 0.5u
 device MBUFN nmos 100u 60 0.13u
 device MBUFP pmos 100u 58 0.13u
-device MSAEN nmos 200u 60 0.13u
-device MSAEP pmos 400u 58 0.13u
+device MSAEN nmos 800u 60 0.13u
+device MSAEP pmos 1600u 58 0.13u
 
 # Gate drive left at VDD, which must not be negative
 figure pmos_drive_spare mV {[fig VDD] + [dev MPRE VGS]}
@@ -57,7 +58,7 @@ figure nmos_drive_spare mV {[fig VDD] - [dev MWRITE VGS]}
 #   write       a bitline from VDD to VSS through the stack and the
 #               multiplexer in 300 ps
 #   wordline    the wordline to half of VDD in 60 ps
-#   sae         the sense enable to half of VDD in 40 ps
+#   sae         the sense enable to half of VDD in 80 ps
 figure precharge_need uA {[fig C_BL] * [fig VDD] / 400e-12}
 figure precharge_spare uA {[dev MPRE ID] - [fig precharge_need]}
 figure write_need uA {[fig C_BL] * [fig VDD] / 300e-12}
@@ -65,5 +66,5 @@ figure write_spare uA {[parallel [expr {[dev MWDN ID] / 2}] [dev MWRITE ID]] - [
 figure wordline_need uA {[fig C_WL] * [fig VDD] / 2 / 60e-12}
 figure wordline_rise_spare uA {[dev MWLP ID] - [fig wordline_need]}
 figure wordline_fall_spare uA {[dev MWLN ID] - [fig wordline_need]}
-figure sae_need uA {[fig C_SAE] * [fig VDD] / 2 / 40e-12}
+figure sae_need uA {[fig C_SAE] * [fig VDD] / 2 / 80e-12}
 figure sae_spare uA {[dev MSAEP ID] - [fig sae_need]}
