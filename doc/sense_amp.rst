@@ -391,33 +391,44 @@ In the read path
 ``tclsh scripts/read_run.tcl CORNER build/read_sa/CORNER --sense-amp
 build/extracted/sense_amp.spice`` runs the read bench on the schematic
 read path with the extracted amplifier in all four amplifiers and in the
-four dummies of ``start_delay``, as it is left before the read path's
-timing is redone. The table gives the five corners.
+four dummies of ``start_delay``. The table gives the five corners.
 
 =========  ============  ============  ==========  ============  ===========
 Corner     CLK to DOUT   Swing (mV)    SAE delay   Kickback      Read energy
            (ns)                        (ns)        (mV)          (fJ)
 =========  ============  ============  ==========  ============  ===========
-tt         2.050         56.7 to 61.9  1.429       170.5         3303
-ss_hot     2.938         52.7 to 68.8  1.937       76.3          2778
-ff_cold    1.557         51.6 to 57.7  1.153       314.3         4044
-sf_cold    2.338         34.8 to 41.7  1.577       72.0          2598
-fs_hot     1.957         71.4 to 83.2  1.396       200.9         4433
+tt         1.882         106.6 to      1.369       337.4         4044
+                         108.9
+ss_hot     2.694         104.7 to      1.854       197.1         3208
+                         105.7
+ff_cold    1.449         104.8 to      1.112       458.5         5053
+                         108.0
+sf_cold    2.200         84.4 to 87.0  1.556       239.1         3010
+fs_hot     1.787         118.9 to      1.312       362.8         5261
+                         125.6
 =========  ============  ============  ==========  ============  ===========
 
-Clock to DOUT falls from 4.341 to 2.938 ns at ss_hot against the first
-amplifier's schematic, and meets 2.5 ns at the other four corners. At
-ss_hot SAE now rises 1.94 ns after CLK, 0.26 ns later than before,
-because each amplifier and dummy loads SAE with 4.4 um2 of switch and
-tail gates and 10.9 fF of wiring, so the amplifier itself takes about 1.0
-ns of the 2.94 ns. The swing falls to 34.8 to 83.2 mV, below the 60 mV
-row at four corners. This is the review's finding 14: the dummies of
-``start_delay`` load the wordline enable as the amplifiers load SAE, the
-enable's slow edge delays the array wordline and shortens the bitlines'
-development. The buffered enable tap and the new count of held-off cells
-belong to the read path's timing and are not built here. The kickback is
-72 to 314 mV against the 30 mV stretch row. The runs took 330 to 336 s
-of wall time each, five at a time beside other jobs.
+Each amplifier loads SAE with 56 fF at ss_hot, extracted, where the first
+amplifier's schematic loaded it with 5 fF. The charge into SAE over its
+rise and fall gives these figures, from a one-off transient of the cell
+with the kit's ss models at 125 C. Most of it is the gates of the
+switches, 4.4 um2 with the tail's, and 10.9 fF is wiring. The dummies of
+``start_delay`` load the array's wordline enable as the amplifiers load
+SAE, so with the first sizing of the sense-enable inverter the enable's
+edge slowed, the array wordline lagged and the swing fell to 34.8 to 83.2
+mV, below the 60 mV row at four corners, as the review's finding 14 found
+for the first amplifier's layout. The periphery sheet now sizes that
+inverter and its copy in ``start_delay`` for four amplifiers of 56 fF,
+1600 and 800 uA at ss_hot, and the table above is with it. The swing is
+then 84.4 to 125.6 mV. Clock to DOUT falls from 4.341 to 2.694 ns at ss_hot
+against the first amplifier's schematic and meets 2.5 ns at the other four
+corners. At ss_hot SAE rises 1.85 ns after CLK, so the amplifier takes
+about 0.84 ns, and CLK to SAE is for the read path's timing to cut. The
+kickback is 197 to 458 mV against the 30 mV stretch row, two to three
+times the first amplifier's on its schematic. The bench's figure holds the
+charge through the still-open pass gate as well, and it was not split into
+its causes. The runs took 269 to 430 s of wall time
+each, five at a time beside other jobs.
 
 Offset-speed front
 ------------------
@@ -566,7 +577,20 @@ extracted netlist with the kit's ``mos_*_mismatch`` models for the offset.
 ``--schematic`` runs the schematic instead. The design target at the
 crossings is 1.3 ns from SAE to DOUT.
 
-@@CROSS@@
+The run of this guide gave these figures. The last offset column is the
+size of the mean plus three sigma in the mean's direction.
+
+==========  ===========  ==========  ==========  ==========  ===========
+Crossing    SAE to DOUT  Reset (mV)  Sigma (mV)  Mean (mV)   Mean + 3
+            60 mV (ps)                                       sigma (mV)
+==========  ===========  ==========  ==========  ==========  ===========
+ss_cold     712.6        0.76        4.17        -0.56       13.07
+ff_hot_low  497.6        1.76        4.59        -1.07       14.85
+sf_hot      613.3        1.94        4.36        -0.85       13.94
+==========  ===========  ==========  ==========  ==========  ===========
+
+Every crossing keeps the 8 mV and 24 mV rows, the 7 mV design target, the
+1.3 ns target and the 10 mV reset row.
 
 Time in CI
 ----------
