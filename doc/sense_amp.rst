@@ -565,7 +565,27 @@ netlist carries the wider device, and signoff must fail
 estimated at (dW/W) / (gm/ID) = 0.15 / 8.63 per V, about 17 mV, with
 gm/ID of M1 from the sheet at tt. With the extracted sigma of 4.4 to 5.8
 mV, three sigma is 13 to 17 mV, so the mean less three sigma should pass
--24 mV at every corner. @@FAULT@@
+-24 mV at every corner. ``signoff run signoff/read_path.toml --only faults -j 4`` caught it at
+every corner. The table gives the fault copy's 30 extracted samples a
+corner.
+
+=========  ===========  ==========  ============
+Corner     Mean (mV)    Sigma (mV)  Mean - 3
+                                    sigma (mV)
+=========  ===========  ==========  ============
+tt         -18.87       3.96        -30.73
+ss_hot     -18.82       3.89        -30.50
+ff_cold    -19.59       3.87        -31.20
+sf_cold    -14.36       3.78        -25.69
+fs_hot     -24.78       4.10        -37.09
+=========  ===========  ==========  ============
+
+The mean moves by 14 to 25 mV, close to the estimate. The sigma of the
+copy lies below the drawn cell's 4.4 to 5.8 mV. In the copy M1's fingers
+stand on their own Activ without the shared TAIL pads, so its layout is
+not the drawn cell's, and the difference was not traced further. The
+closest corner is sf_cold, 1.7 mV past the row's -24 mV. The sigma row
+alone would not catch the fault, which is why the 3 sigma row exists.
 
 At the crossings
 ----------------
@@ -595,7 +615,19 @@ Every crossing keeps the 8 mV and 24 mV rows, the 7 mV design target, the
 Time in CI
 ----------
 
-@@CI@@
+Each of the offset rows and the widened-device fault runs the offset bench
+150 times, 30 samples at each of five corners. One sample at tt, seed 1,
+took 3.69 s of one core on the extracted cell and 4.18 s on the schematic,
+as ngspice alone, against 2.57 and 5.68 s for the previous bench on the
+first amplifier (The offset bench). The 150 extracted samples of the rows
+are therefore about 9 minutes of CPU, and the fault's copy runs as many
+again. The resolution, reset and input capacitance benches run once a
+corner each. The sense amplifier also adds to ``make test`` outside
+signoff. Its case in ``tests/offset_invariant.tcl`` runs 40 schematic
+samples, which took 173 s of the invariant's 176 s, and
+``tests/sa_offset_second.tcl`` takes the same samples. The AVT fault runs
+the offset invariant twice. The whole run's times are in the design
+review's CI budget.
 
 Layout
 ------
