@@ -334,13 +334,17 @@ its schematic. Its findings 14 to 16 concern the amplifier. Findings 17 to
        and its input loads the bitline with 17.4 to 27.9 fF.
      - breaks rows 2 and 4
      - The new amplifier carries 10.9 fF of SAE wiring and loads its
-       input with 14.3 to 14.9 fF at the five corners, extracted. The
-       buffered wordline-enable tap and the recount of held-off cells
-       belong to the read path's timing and are not built yet.
-     - ``sa_input_cap`` in every signoff run. The read bench with the
-       extracted amplifier is in the sense amplifier guide, In the read
-       path. The read path's rows stay listed
-       (``read_path:spec:bl_swing_min``, ``target:swing_extracted_input``).
+       input with 14.3 to 14.9 fF at the five corners, extracted. Its
+       switches load SAE with 56 fF in all at ss_hot, so the periphery
+       sheet sizes the sense-enable inverter and its copy in
+       ``start_delay`` for four such inputs. The buffered wordline-enable
+       tap and the recount of held-off cells belong to the read path's
+       timing and are not built yet.
+     - The read bench on the schematic read path with the extracted
+       amplifier gives 84.4 to 125.6 mV at the five corners (Sense
+       amplifier, In the read path), and signoff's ``read`` bench 85.5 to
+       124.2 mV. The read path's layout is not drawn yet
+       (``read_path:spec:bl_swing_min``).
    * - 15
      - The extracted first amplifier does not finish its reset in the read
        path's SAE-low time, so the last read moves the next one by up to
@@ -369,8 +373,8 @@ its schematic. Its findings 14 to 16 concern the amplifier. Findings 17 to
        them release OP, ON, FP and FN unequally. With 2 um switches at 0.25
        to 0.5 um the offset falls to about 3.8 mV on the schematic at 630
        ps. The chosen cell reads 4.4 to 5.8 mV (1 sigma, worse threshold)
-       and 760 ps from SAE to DOUT at ss_hot, extracted, and the rows
-       ``sa:resolution`` and ``sa_sae_to_dout`` are met.
+       and 760 ps from SAE to DOUT at ss_hot, extracted. The pending row
+       ``sa:resolution`` is gone and the row ``sa_sae_to_dout`` is met.
      - Signoff's offset rows and the project row ``sa_sae_to_dout`` (at
        most 1.1 ns), and the front in the sense amplifier guide.
 
