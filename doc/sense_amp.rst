@@ -517,7 +517,10 @@ keeps the larger latch, whose layout was drawn and checked first. Every
 point here meets the 8 mV row on the schematic and every point with
 switches of 0.25 um or longer meets the design target of 7 mV, so the
 front shows no binding limit between the offset and 1.1 ns at a pair of
-6 um2.
+6 um2. Of the front's points only the sheet's was drawn and extracted,
+with the figures of Figures by corner. The others ran on the schematic
+only, and the layout's envelope corners were extracted for their nominal
+offset alone (Layout).
 
 Checks of the offset
 --------------------
