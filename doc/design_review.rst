@@ -439,6 +439,13 @@ with case 1 on the control model, ab95846       2           signoff     1058 s
 with case 1 on the control model, ab95846       2           own checks  90 s
 with case 1 on the control model, ab95846       2           whole run   48 min 27 s,
                                                                         4735 s of CPU
+with the new sense amplifier, c5a6275           8           whole run   1548 s
+with the new sense amplifier, c5a6275           2           unit tests  337 s
+with the new sense amplifier, c5a6275           2           signoff     838 s
+                                                            spec
+with the new sense amplifier, c5a6275           2           signoff     1227 s
+                                                            faults
+with the new sense amplifier, c5a6275           2           whole run   2574 s
 ==============================================  ==========  ==========  ==============
 
 The 6-core run of commit 1817a22 stopped in the own checks on a fault of
@@ -456,3 +463,12 @@ rows and the widened-pair fault each run 150 samples of the offset bench,
 about 1.6 s of one core a sample (Sense amplifier, Time in CI). The read path's
 extraction, in the next issue, will be slower than the schematic, and the
 budget is redone from its measured speed.
+
+The runs of commit c5a6275 were made at once on clean clones of main, the
+8-core run pinned to six cores from its first seconds and the 2-core run to the other two. Both
+passed with 498 tests, SIGNOFF OPEN only on listed rows and every fault
+caught. The 2-core run ended in 42 min 54 s, 17 minutes inside the
+60-minute limit. Its signoff spec step took 838 s and its faults step 1227
+s, where ab95846's took 1341 and 1058 s. The offset bench now runs two
+bisections a sample, each after a decision and 1 ns of SAE low, and the
+offset invariant's 40 samples took 104 s in the 8-core run.
