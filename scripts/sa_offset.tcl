@@ -18,17 +18,14 @@ namespace eval sa_offset {
 
 # Return the deck of the offset bench for a netlist at a corner
 proc sa_offset::deck {root corner netlist} {
-    lassign [corners::get $corner] process vdd temp
-    set lines [list "* sense_amp offset at $corner" ".lib cornerMOSlv.lib mos_${process}_mismatch" \
-                   ".temp $temp" ".param vdd=$vdd" ".include [file normalize $netlist]"]
-    lappend lines [spice::bench_body [file join $root benches offset.sp]] ".end"
-    return [join $lines \n]
+    return [bench_deck $root offset $netlist $corner _mismatch]
 }
 
-# Return the deck of another signoff bench of the cell on a netlist at a corner
-proc sa_offset::bench_deck {root bench netlist corner} {
+# Return the deck of a signoff bench of the cell on a netlist at a corner,
+# with the kit's models of a library that may carry a suffix
+proc sa_offset::bench_deck {root bench netlist corner {library ""}} {
     lassign [corners::get $corner] process vdd temp
-    return [join [list "* sense_amp $bench at $corner" ".lib cornerMOSlv.lib mos_$process" ".temp $temp" \
+    return [join [list "* sense_amp $bench at $corner" ".lib cornerMOSlv.lib mos_$process$library" ".temp $temp" \
                       ".param vdd=$vdd" ".include [file normalize $netlist]" \
                       [spice::bench_body [file join $root benches $bench.sp]] ".end"] \n]
 }
