@@ -204,13 +204,15 @@ of the studies.
 Results
 -------
 
-The tables give the figures of the schematic read path with the sense
-amplifier of issue 10 as it was signed off, M3 and M4 of 12/0.5 um in four
-fingers and M5 and M6 of 8.04/0.25 um in two, the replica wordline loaded
-and the periphery from the sheet as above. Each corner is one run of
-``tclsh scripts/read_run.tcl CORNER build/merged/CORNER``, one ngspice job
-with one thread. Every figure is the range over the nine reads and the four
-bits, and ``clk_to_q_ns`` is the worst of reads 2 to 9.
+The tables give the figures of the schematic read path with the first
+sense amplifier, which the read path no longer uses. The read path as
+shipped gives the figures of Sense amplifier, In the read path. The first
+amplifier is that of issue 10 as it was signed off, M3 and M4 of 12/0.5 um
+in four fingers and M5 and M6 of 8.04/0.25 um in two, with the replica
+wordline loaded and the periphery from the sheet as above. Each corner is
+one run of ``tclsh scripts/read_run.tcl CORNER build/merged/CORNER``, one
+ngspice job with one thread. Every figure is the range over the nine reads
+and the four bits, and ``clk_to_q_ns`` is the worst of reads 2 to 9.
 
 tt, run ``build/merged/tt``.
 
@@ -319,14 +321,14 @@ Every miss below is listed in ``signoff/pending``.
   takes 1.68 ns, of which 0.62 ns are the control's four gates to WLEN,
   and the first amplifier takes 2.66 ns from SAE to DOUT. The amplifier
   that replaces it takes 760 ps for 60 mV at ss_hot, extracted, and with
-  it in the read path clock to DOUT is 2.938 ns at ss_hot and meets 2.5
-  ns at the other corners, but the swing falls below 60 mV at four
-  corners (Sense amplifier, In the read path). Both wait for the read
-  path's timing to be redone.
-- ``kickback_mv`` is 65.1 to 230.2 mV against the 30 mV stretch row. It is
-  the move of the high input within 150 ps of SAE, with the column's pMOS
-  pass gate still on, so it includes the amplifier's charge into the
-  bitline through its pair.
+  it in the read path clock to DOUT is 2.694 ns at ss_hot and meets 2.5
+  ns at the other corners (Sense amplifier, In the read path). The miss
+  at ss_hot waits for the read path's timing to be redone.
+- ``kickback_mv`` is 65.1 to 230.2 mV with the first amplifier against
+  the 30 mV stretch row, and two to three times that with the shipped one
+  (Sense amplifier, In the read path). It is the move of the high input
+  within 150 ps of SAE, with the column's pMOS pass gate still on, so it
+  includes the amplifier's charge into the bitline through its pair.
 
 At the crossings
 ----------------
@@ -334,7 +336,9 @@ At the crossings
 The crossings of the specification's ranges, ss_cold (ss, 1.08 V, -40 C),
 ff_hot_low (ff, 1.08 V, 125 C) and sf_hot (sf, 1.08 V, 125 C), run outside
 CI. Each is one run of ``tclsh scripts/read_run.tcl CROSSING
-build/merged/CROSSING``.
+build/merged/CROSSING``. These runs used the first sense amplifier, as the
+Results tables do. The crossings have not yet run with the shipped
+amplifier, as ``signoff/pending`` says.
 
 ==================  ==============  ==============  ==============
 Figure              ss_cold         ff_hot_low      sf_hot

@@ -164,15 +164,17 @@ The offset, resolution and reset benches first let the amplifier decide
 and then hold SAE low for ``sae_low``, 1 ns, before the evaluation that
 they measure. That is the shortest time that the read path gives the
 amplifier to reset in, its 1 ns clock low phase, to which the read path
-adds the time from CLK to SAE. An amplifier that does not finish its reset
-carries its last decision into the next one, and a bench that starts each
-evaluation from the operating point cannot see that. The first decision
-has SAE high for 8 ns, long enough for the slowest cell to set DOUT, and
-the inputs move to their next values in the first 100 ps of the SAE-low
-time, as the precharge restores the bitlines. The three benches load DOUT
-and DOUTB with 5 fF each, the real load of an output: the D input of the
-kit's ``sg13g2_dfrbp_1``, 1.55 fF and at most 2.65 fF in the kit's typical
-Liberty, and about 15 um of Metal2.
+adds the time from CLK to SAE. The benches switch SAE in 20 ps, faster
+than the read path's SAE inverter, whose slower edge lengthens SAE to DOUT
+and leaves less of the SAE-low time for the reset. An amplifier that does
+not finish its reset carries its last decision into the next one, and a
+bench that starts each evaluation from the operating point cannot see
+that. The first decision has SAE high for 8 ns, long enough for the
+slowest cell to set DOUT, and the inputs move to their next values in the
+first 100 ps of the SAE-low time, as the precharge restores the bitlines.
+The three benches load DOUT and DOUTB with 5 fF each, the real load of an
+output: the D input of the kit's ``sg13g2_dfrbp_1``, 1.55 fF and at most
+2.65 fF in the kit's typical Liberty, and about 15 um of Metal2.
 
 The offset bench
 ~~~~~~~~~~~~~~~~
