@@ -207,12 +207,12 @@ Results
 The tables give the figures of the schematic read path with the first
 sense amplifier, which the read path no longer uses. The read path as
 shipped gives the figures of Sense amplifier, In the read path. The first
-amplifier is that of issue 10 as it was signed off, M3 and M4 of 12/0.5 um
-in four fingers and M5 and M6 of 8.04/0.25 um in two, with the replica
-wordline loaded and the periphery from the sheet as above. Each corner is
-one run of ``tclsh scripts/read_run.tcl CORNER build/merged/CORNER``, one
-ngspice job with one thread. Every figure is the range over the nine reads
-and the four bits, and ``clk_to_q_ns`` is the worst of reads 2 to 9.
+amplifier had M3 and M4 of 12/0.5 um in four fingers and M5 and M6 of
+8.04/0.25 um in two. The replica wordline is loaded and the periphery is
+the sheet's, as above. Each corner is one run of ``tclsh
+scripts/read_run.tcl CORNER build/merged/CORNER``, one ngspice job with
+one thread. Every figure is the range over the nine reads and the four
+bits, and ``clk_to_q_ns`` is the worst of reads 2 to 9.
 
 tt, run ``build/merged/tt``.
 
