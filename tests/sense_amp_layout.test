@@ -79,7 +79,10 @@ print("sense_amp layout test: within the envelope")
 }
     set here [pwd]
     cd $root
-    set status [catch {exec python3 -c $driver $params 2>@1} output]
+
+    # Without -u Python flushes the sizes it printed to the pipe only at
+    # exit, after the error on stderr, and the last line is not the error.
+    set status [catch {exec python3 -u -c $driver $params 2>@1} output]
     cd $here
     regsub {\nchild process exited abnormally$} $output {} output
     set last [lindex [split [string trim $output] \n] end]
